@@ -1,0 +1,136 @@
+mdac residue: gain, settling and reset across consecutive conversions
+* ============================================================================
+* mdac.sp   residue gain, settling and reset on consecutive conversions
+* ============================================================================
+* clk rises at 100 ns + k * 200 ns for conversion k.
+*   k  vin (V)     ones  ideal residue  purpose
+*   0  -0.49375     0     -0.2          leaves -0.2 V behind for k = 1
+*   1  -0.38125     1     +0.2          reset of Cf, gain point
+*   2  +0.43125    14     +0.2
+*   3  -0.43125     1     -0.2          code falls 14 -> 1 before phi2d, gain point
+*   4  -0.43125     1     -0.2          clk held high 200 ns, final value of k = 3
+* The phases come from the clock generator, so the DAC connects at its own
+* phi2d. The ideal residues use the reference as it arrives at the DAC, since
+* the ladder draws 78 uA through the bench's 10 ohm.
+
+.include ../spice/mdac.spice
+
+* ----------------------------------------------------------------------------
+* Supplies, reference and bias
+* ----------------------------------------------------------------------------
+Vdda   vdda 0 {vdd}
+Vddd   vddd 0 {vddd}
+Vssa   vssa 0 0
+Vssd   vssd 0 0
+Vrp    vrefps 0 1.05
+Vrn    vrefns 0 0.55
+Vcm    vcms   0 0.80
+Rrp    vrefps vrefp 10
+Rrn    vrefns vrefn 10
+Rcm    vcms   vcm   10
+Ibias  vdda ibias 10u
+
+* ----------------------------------------------------------------------------
+* Input, 1 ns edges through 50 ohm per side
+* ----------------------------------------------------------------------------
+Vin    vdiff 0 pwl(0 -0.49375 102n -0.49375 103n -0.38125 302n -0.38125 303n 0.43125
++                  502n 0.43125 503n -0.43125)
+Bvinp  vinps 0 v=0.8+v(vdiff)/2
+Bvinn  vinns 0 v=0.8-v(vdiff)/2
+Rvinp  vinps vinp 50
+Rvinn  vinns vinn 50
+
+* ----------------------------------------------------------------------------
+* Clock, 0.5 ns edges through 50 ohm, and the phase generator
+* ----------------------------------------------------------------------------
+Vclk   uclk 0 pwl(0 0 99.75n 0 100.25n 1 199.75n 1 200.25n 0 299.75n 0 300.25n 1 399.75n 1 400.25n 0
++               499.75n 0 500.25n 1 599.75n 1 600.25n 0 699.75n 0 700.25n 1 799.75n 1 800.25n 0
++               899.75n 0 900.25n 1)
+Bclk   sclk 0 v={vddd}*v(uclk)
+Rclk   sclk clk 50
+Xclock clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2d phi2db phi2e phi2eb clkc clkf vddd vssd clockgen
+
+* ----------------------------------------------------------------------------
+* Coarse code: t0 from k = 1 on, t1..t13 during k = 2, changing 3.5 ns after clk
+* ----------------------------------------------------------------------------
+Vt0    u0 0 pwl(0 0 303.5n 0 304n 1)
+Vt113  um 0 pwl(0 0 503.5n 0 504n 1 703.5n 1 704n 0)
+Bt0    st0 0 v={vddd}*v(u0)
+Bt113  stm 0 v={vddd}*v(um)
+Rt0    st0 t0 50
+Rt1    stm t1 50
+Rt2    stm t2 50
+Rt3    stm t3 50
+Rt4    stm t4 50
+Rt5    stm t5 50
+Rt6    stm t6 50
+Rt7    stm t7 50
+Rt8    stm t8 50
+Rt9    stm t9 50
+Rt10   stm t10 50
+Rt11   stm t11 50
+Rt12   stm t12 50
+Rt13   stm t13 50
+Rt14   vssd t14 50
+
+* ----------------------------------------------------------------------------
+* Device under test and its load
+* ----------------------------------------------------------------------------
+Xdut vinp vinn vrefp vrefn vcm vcm ibias
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
++ phi1 phi1b phi1e phi1eb phi2 phi2b phi2d phi2db outp outn vdda vssa vddd vssd mdac
+
+.include ../spice/flash_fine.spice
+
+* the fine flash on its own ladder, with the residue wiring of adc_core
+Xladder vrefp vrefn
++ tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 vssa ladder
+Xfine outp outn
++ tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++ vcm phi2 phi2e phi1 clkf
++ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30
++ vdda vssa vddd vssd flash_fine
+Cwresp outp vssa 20f
+Cwresn outn vssa 20f
+
+* The CMFB node holds only charge. The 1 MH choke ties it to the charge balance
+* value during the operating point and carries no current in the transient.
+Ecmfb  cmfbdc 0 vol='(v(outp)+v(outn))/2-v(vcm)+v(xdut.xota.vbn)'
+Lcmfb  cmfbdc xdut.xota.vcmfb 1e6
+
+* ----------------------------------------------------------------------------
+* Run and figures
+* ----------------------------------------------------------------------------
+.control
+save v(outp) v(outn) v(vrefp) v(vrefn)
+tran 0.2n 1100n 0 1n
+let residue = v(outp) - v(outn)
+
+meas tran r0  find residue at=199.9n
+meas tran r1  find residue at=399.9n
+meas tran r2  find residue at=599.9n
+meas tran r3  find residue at=799.9n
+meas tran r3s find residue at=791.5n
+meas tran r4  find residue at=1100n
+let vref = v(vrefp) - v(vrefn)
+meas tran vr find vref at=799.9n
+
+let gain = (r1 - r3) / (-0.38125 + 0.43125)
+let settling_error_pct = 100 * abs(r3s - r4) / abs(r4)
+let e0 = abs(r0 - (8 * -0.49375 + 7.5 * vr))
+let e1 = abs(r1 - (8 * -0.38125 + 6.5 * vr))
+let e2 = abs(r2 - (8 *  0.43125 - 6.5 * vr))
+let e3 = abs(r3 - (8 * -0.43125 + 6.5 * vr))
+let residue_error_lsb = max(max(e0, e1), max(e2, e3)) / 0.03125
+
+echo "residue_0_v = $&r0"
+echo "residue_1_v = $&r1"
+echo "residue_2_v = $&r2"
+echo "residue_3_v = $&r3"
+echo "final_3_v = $&r4"
+echo "gain = $&gain"
+echo "settling_error_pct = $&settling_error_pct"
+echo "residue_error_lsb = $&residue_error_lsb"
+.endc
+
+.end

@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+# ============================================================================
+# noise_bench.py   input-referred noise estimate of the converter
+# ============================================================================
+"""ngspice has no periodic noise analysis, so the noise of this clocked circuit is an estimate: .noise of the
+amplify phase and of the ladder, plus the sampled kT/C of the capacitances in the netlist. Prints each line
+of the budget in uV rms at the input, and input_referred_uv, their root sum of squares."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from twostep import bench  # noqa: E402
+from twostep.codes import MeasurementError  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+GAIN      = 8                 # nominal residue gain, referring residue noise to the input
+INJECTED  = 10e-15            # charge pushed into each summing node to weigh its capacitance (C)
+BAND      = ("100k", "20g")   # .noise integration; the array is reset every 200 ns
+
+
+def subcircuit(netlist, name):
+    text = Path(netlist).read_text().replace("\n+", " ")
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\b(.*?)^\.ends", text)
+    if not found:
+        raise MeasurementError(f"the netlist has no subcircuit {name}")
+    return found[1]
+
+
+def mim_area(body, first_node, prefix=""):
+    """Sum of w*l (um^2, drawn) over the MIM capacitors of a subcircuit whose top plate is first_node."""
+    drawn = []
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0].lower().startswith(prefix.lower()) and "cap_mim_m3_1" in line.lower() \
+                and words[1].lower() == first_node:
+            size = dict(re.findall(r"(\w+)\s*=\s*([\d.eE+-]+)", line))
+            drawn.append((float(size["w"]), float(size["l"])))
+    if not drawn:
+        raise MeasurementError(f"no MIM capacitor{' ' + prefix if prefix else ''} has its top plate on {first_node}")
+    return drawn
+
+
+def capacitance(drawn, area_ff, grow_um):
+    return sum((w + grow_um) * (l + grow_um) for w, l in drawn) * area_ff * 1e-15
+
+
+def static_phases(phase_one):
+    """DC levels of every phase for one phase of the cycle."""
+    high = {"phi1": phase_one, "phi1e": False, "phi2": not phase_one, "phi2d": not phase_one,
+            "phi2e": not phase_one, "clkf": False}
+    lines = []
+    for name, level in high.items():
+        lines.append(f"v{name} {name} 0 {{{'vddd' if level else 0}}}")
+        if name not in ("phi2e", "clkf"):
+            lines.append(f"v{name}b {name}b 0 {{{0 if level else 'vddd'}}}")
+    return "\n".join(lines)
+
+
+def deck(env):
+    taps = " ".join(f"tap{k}" for k in range(1, 32))
+    therm = " ".join(f"t{i}" for i in range(15))
+    fine = " ".join(f"f{j}" for j in range(31))
+    ones = "\n".join(f"vt{i} t{i} 0 {{{'vddd' if i < 8 else 0}}}" for i in range(15))
+    return bench.front(env, "noise estimate") + f"""
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+vrefp vrefp 0 1.05
+vrefn vrefn 0 0.55
+vcm  vcm 0 0.8
+ibias vdda ibias 10u
+vinp vinp 0 {0.8 + 0.015625} ac 1
+vinn vinn 0 {0.8 - 0.015625}
+vca  kit_ca 0 {{sw_cap_mim_ca*1e15}}
+vdw  kit_dw 0 {{sw_cap_mim_dw*1e6}}
+{ones}
+
+* amplify phase, DAC connected, residue near zero
+{static_phases(False)}
+xarray vinp vinn vrefp vrefn vcm vcmi {therm} phi1 phi1b phi1e phi1eb phi2 phi2b phi2d phi2db sump sumn outp outn vdda 0 vddd 0 mdac_array
+xota sumn sump outp outn vcm vcmi ibias phi1 phi1b phi2 phi2b vdda 0 ota
+xladder vrefp vrefn {taps} 0 ladder
+xfine outp outn {taps} vcm phi2 phi2e phi1 clkf {fine} vdda 0 vddd 0 flash_fine
+
+* The summing nodes float in the amplify phase; these noiseless resistors give them a DC point only.
+rdcp sump vcmi 10g noisy=0
+rdcn sumn vcmi 10g noisy=0
+rfbp outn sump 1t noisy=0
+rfbn outp sumn 1t noisy=0
+
+.control
+op
+print v(kit_ca) v(kit_dw)
+echo "residue_dc_mv = $&v(outp)"
+noise v(outp,outn) vinp dec 20 {BAND[0]} {BAND[1]}
+setplot noise2
+echo "amplify_out_uv = $&onoise_total"
+setplot const
+noise v(tap1,tap31) vinp dec 20 {BAND[0]} {BAND[1]}
+setplot noise4
+echo "ladder_out_uv = $&onoise_total"
+.endc
+"""
+
+
+def weigh_deck(env):
+    """Summing-node capacitance just after the top plates open, by pushing in a known charge."""
+    therm = " ".join(f"t{i}" for i in range(15))
+    ones = "\n".join(f"vt{i} t{i} 0 0" for i in range(15))
+    return bench.front(env, "summing-node capacitance") + f"""
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+vrefp vrefp 0 1.05
+vrefn vrefn 0 0.55
+vcm  vcm 0 0.8
+ibias vdda ibias 10u
+vinp vinp 0 0.8
+vinn vinn 0 0.8
+{ones}
+vphi1 phi1 0 {{vddd}}
+vphi1b phi1b 0 0
+vphi1e phi1e 0 pwl 0 {{vddd}} 20n {{vddd}} 20.5n 0
+vphi1eb phi1eb 0 pwl 0 0 20n 0 20.5n {{vddd}}
+vphi2 phi2 0 0
+vphi2b phi2b 0 {{vddd}}
+vphi2d phi2d 0 0
+vphi2db phi2db 0 {{vddd}}
+xarray vinp vinn vrefp vrefn vcm vcmi {therm} phi1 phi1b phi1e phi1eb phi2 phi2b phi2d phi2db sump sumn outp outn vdda 0 vddd 0 mdac_array
+xota sumn sump outp outn vcm vcmi ibias phi1 phi1b phi2 phi2b vdda 0 ota
+ipush 0 sump pulse(0 1u 30n 0.1n 0.1n 10n 1)
+ipull sumn 0 pulse(0 1u 30n 0.1n 0.1n 10n 1)
+.tran 0.05n 50n
+.control
+run
+meas tran before find v(sump,sumn) at=29n
+meas tran after find v(sump,sumn) at=45n
+echo "step_v = $&after $&before"
+.endc
+"""
+
+
+def main():
+    env = bench.environment()
+    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    kt = BOLTZMANN * temperature
+
+    log, cpu = bench.run_ngspice(env, deck(env), "noise")
+    values = dict(re.findall(r"(?m)^v\((kit_\w+)\)\s*=\s*([-\d.eE+]+)", log))
+    if set(values) != {"kit_ca", "kit_dw"}:
+        raise MeasurementError("the deck printed no MIM parameters")
+    area_ff, grow_um = float(values["kit_ca"]), float(values["kit_dw"])
+    amplify_out = bench.printed(log, "amplify_out_uv")
+    ladder_out = bench.printed(log, "ladder_out_uv")
+
+    weigh, cpu_weigh = bench.run_ngspice(env, weigh_deck(env), "weigh")
+    steps = re.search(r"step_v = ([-\d.eE+]+) ([-\d.eE+]+)", weigh)
+    if not steps:
+        raise MeasurementError("the summing-node step was not measured")
+    step = float(steps[1]) - float(steps[2])
+    if step <= 0:
+        raise MeasurementError(f"the summing nodes moved by {step:.3g} V for a pushed charge")
+    node = 2 * INJECTED / step
+
+    array = subcircuit(env["NETLIST"], "mdac_array")
+    sampling = capacitance(mim_area(array, "sump"), area_ff, grow_um) \
+        - capacitance(mim_area(array, "sump", "xcf"), area_ff, grow_um)
+    sampler = capacitance(mim_area(subcircuit(env["NETLIST"], "comparator"), "topp"), area_ff, grow_um)
+
+    terms = {
+        "mdac_ktc_uv":     math.sqrt(2 * kt * node) / sampling * 1e6,
+        "amplify_uv":      amplify_out / GAIN * 1e6,
+        "fine_sampler_uv": math.sqrt(2 * kt / sampler) / GAIN * 1e6,
+        "ladder_uv":       ladder_out / GAIN * 1e6,
+    }
+    print(f"summing node {node * 1e15:.1f} fF, sampling {sampling * 1e15:.1f} fF, fine sampler {sampler * 1e15:.1f} fF, "
+          f"{temperature - 273.15:.0f} C")
+    for name, value in terms.items():
+        print(f"{name} = {value:.2f}")
+    print(f"input_referred_uv = {math.sqrt(sum(value ** 2 for value in terms.values())):.2f}")
+    print(f"cpu_s = {cpu + cpu_weigh:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"noise_bench: {error}")

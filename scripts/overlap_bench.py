@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+# ============================================================================
+# overlap_bench.py   residue path with a coarse decision one segment off
+# ============================================================================
+"""Drives the MDAC's thermometer one segment below and above the right one for inputs about 29 mV past
+coarse thresholds 1, 8 and 15, reads the fine flash, and prints max_error_lsb of the corrected codes.
+The range overlap must absorb every such error."""
+
+import csv
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from twostep import bench  # noqa: E402
+from twostep.codes import MeasurementError, code_centre, corrected_code, worst_error  # noqa: E402
+from twostep.waves import read_wrdata, value_at  # noqa: E402
+
+THRESHOLDS = (1, 8, 15)
+READ_AT    = 150e-9       # fine latches read this long after the rising edge of their own conversion
+T_MOVE     = 150e-9       # thermometer moved in the phase before the conversion that uses it
+
+
+def cases():
+    """(code whose centre is the input, forced d1) for each threshold, one segment low then one high."""
+    found = []
+    for i in THRESHOLDS:
+        found.append((128 + 16 * (i - 8) + 7, i - 1))
+        found.append((128 + 16 * (i - 8) - 8, i))
+    return found
+
+
+def thermometer_sources(counts):
+    lines = ["* thermometer from the bench, one segment off"]
+    for unit in range(15):
+        points = [(0.0, 1.0 if unit < counts[0] else 0.0)]
+        for number, count in enumerate(counts):
+            level = 1.0 if unit < count else 0.0
+            start = bench.edge(number - 1) + T_MOVE
+            if start > 0 and level != points[-1][1]:
+                points += [(start, points[-1][1]), (start + 0.5e-9, level)]
+        lines.append(f"vt{unit} t{unit}_in 0 pwl {bench.pwl((time, value) for time, value in points)}")
+        lines.append(f"bt{unit} t{unit}_lvl 0 v=v(t{unit}_in)*v(vddd)")
+        lines.append(f"rt{unit} t{unit}_lvl t{unit} 100")
+    return "\n".join(lines)
+
+
+def deck(env, levels, counts, stop):
+    taps = " ".join(f"tap{k}" for k in range(1, 32))
+    therm = " ".join(f"t{i}" for i in range(15))
+    fine = " ".join(f"f{j}" for j in range(31))
+    return bench.front(env, "residue path with the coarse decision one segment off") + bench.sources(
+        bench.held_input(levels)) + f"""
+{thermometer_sources(counts)}
+
+xclock clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2d phi2db phi2e phi2eb clkc clkf vddd 0 clockgen
+xladder vrefp vrefn {taps} 0 ladder
+xmdac vinp vinn vrefp vrefn vcm vcm ibias
++ {therm}
++ phi1 phi1b phi1e phi1eb phi2 phi2b phi2d phi2db resp resn vdda 0 vddd 0 mdac
+xfine resp resn {taps} vcm phi2 phi2e phi1 clkf
++ {fine}
++ vdda 0 vddd 0 flash_fine
+
+.options klu
+.tran 1n {stop:.6e}
+.control
+save {' '.join(f'v(f{j})' for j in range(31))}
+run
+rusage all
+wrdata fine.txt {' '.join(f'v(f{j})' for j in range(31))}
+.endc
+"""
+
+
+def main():
+    env = bench.environment()
+    chosen = cases()
+    levels = [0.0] * bench.SETTLE + [code_centre(code) for code, _ in chosen]
+    counts = [8] * bench.SETTLE + [count for _, count in chosen]
+    stop = bench.edge(len(levels) + 1)
+    _, cpu = bench.run_ngspice(env, deck(env, levels, counts, stop), "overlap")
+    folder = Path(env["DIR"])
+    waves = read_wrdata(folder / "fine.txt", [f"f{j}" for j in range(31)])
+    supply = float(env["VDDD"])
+    expected, measured, rows = [], [], []
+    for offset, (code, count) in enumerate(chosen):
+        when = bench.edge(bench.SETTLE + offset) + READ_AT
+        levels_now = [value_at(*waves[f"f{j}"], when) for j in range(31)]
+        if any(0.3 * supply < level < 0.7 * supply for level in levels_now):
+            raise MeasurementError(f"a fine latch sits near mid-supply at {when * 1e9:.1f} ns")
+        ones = sum(level > supply / 2 for level in levels_now)
+        expected.append(code)
+        measured.append(corrected_code(count, ones))
+        rows.append((code, count, ones, measured[-1]))
+    worst, index = worst_error(expected, measured)
+    with open(folder / "overlap_codes.csv", "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["expected", "forced_d1", "d2", "measured"])
+        writer.writerows(rows)
+    for code, count, ones, got in rows:
+        print(f"code {code:3d}: d1 forced to {count:2d}, d2 = {ones:2d}, corrected {got:3d}")
+    print(f"max_error_lsb = {worst}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"overlap_bench: {error}")

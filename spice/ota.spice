@@ -1,0 +1,110 @@
+* ============================================================================
+* ota.spice   folded-cascode residue OTA with switched-capacitor CMFB
+* ============================================================================
+
+.subckt ota inp inn outp outn cmref vcmi ibias phi1 phi1b phi2 phi2b vdda vssa
+
+* ----------------------------------------------------------------------------
+* Bias from the 10 uA reference
+* ----------------------------------------------------------------------------
+* Every mirror is built from one nfet unit (3/3) or one pfet unit (3/1) with m,
+* because the kit's width bins make a wide device and a narrow one disagree by
+* up to 30 %.
+XMI    ibias ibias vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=3    ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMB    vbp   ibias vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=3    ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPB   vbp   vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* cascode gates
+XMC    vbpc  ibias vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=3    ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPC   vbpc  vbpc  vdda  vdda  sky130_fd_pr__pfet_01v8     w=1   l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, leaves 0.5 V across the pfet sources
+XMD    vbnc  vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMND   vbnc  vbnc  vssa  vssa  sky130_fd_pr__nfet_01v8_lvt w=1   l=3    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the fold nodes near 0.35 V, 0.1 V above the sink's Vdsat
+
+* CMFB reference: one side of the OTA at 1/12 scale, so that vbn is the gate
+* voltage at which the sinks carry exactly the pfet currents. XMRI copies the
+* input device, which puts the tail units at the Vsd of the real tail.
+XMRT   rcs   vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2
+XMRI   vbn   vcmi  rcs   rcs   sky130_fd_pr__pfet_01v8_lvt w=24  l=0.35 ad=3.48 as=3.48 pd=24   ps=24
+XMRC   vbn   vbnc  rn1   vssa  sky130_fd_pr__nfet_01v8_lvt w=20  l=1    ad=2.9  as=2.9  pd=20   ps=20   $ same current density as the main cascodes
+XMRN   rn1   vbn   vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=3    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2
+
+* ----------------------------------------------------------------------------
+* VCMI generator
+* ----------------------------------------------------------------------------
+* About 0.6 V, so that a 0.33 V step on a summing node stays above ground and
+* the input pair keeps 0.35 V across its tail at ss_cold.
+XMV    vm1   vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMVC   vcmi  vbpc  vm1   vdda  sky130_fd_pr__pfet_01v8     w=20  l=0.5  ad=2.9  as=2.9  pd=20   ps=20
+XMVN   vcmi  vcmi  vssa  vssa  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCV    vcmi  vssa  sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                              $ 0.8 pF absorbs the top-plate charge at the start of phi1
+
+* ----------------------------------------------------------------------------
+* Input pair with its cascodes
+* ----------------------------------------------------------------------------
+XMT    cs    vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=40 mult=40 $ 400 uA nominal
+XM1    d1    inp   cs    cs    sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 ad=34.8 as=34.8 pd=240 ps=240  $ 84 um2 for offset; a wider pair adds more input capacitance than gm
+XM2    d2    inn   cs    cs    sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 ad=34.8 as=34.8 pd=240 ps=240
+XM3    fn    vssa  d1    d1    sky130_fd_pr__pfet_01v8_lvt w=300 l=1    ad=43.5 as=43.5 pd=300  ps=300  $ gate at ground holds the pair near 0.3 V Vsd and lifts the fold-node resistance
+XM4    fp    vssa  d2    d2    sky130_fd_pr__pfet_01v8_lvt w=300 l=1    ad=43.5 as=43.5 pd=300  ps=300
+
+* ----------------------------------------------------------------------------
+* Folded cascode
+* ----------------------------------------------------------------------------
+XM5    fn    vcmfb vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=3    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=24 mult=24 $ whole sink under CMFB
+XM6    fp    vcmfb vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=3    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=24 mult=24
+XM7    outn  vbnc  fn    vssa  sky130_fd_pr__nfet_01v8_lvt w=40  l=1    ad=5.8  as=5.8  pd=40   ps=40
+XM8    outp  vbnc  fp    vssa  sky130_fd_pr__nfet_01v8_lvt w=40  l=1    ad=5.8  as=5.8  pd=40   ps=40
+XM9    sn    vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4 $ 40 uA folding current
+XM10   sp    vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4
+XM11   outn  vbpc  sn    vdda  sky130_fd_pr__pfet_01v8     w=20  l=0.5  ad=2.9  as=2.9  pd=20   ps=20
+XM12   outp  vbpc  sp    vdda  sky130_fd_pr__pfet_01v8     w=20  l=0.5  ad=2.9  as=2.9  pd=20   ps=20
+
+* ----------------------------------------------------------------------------
+* Switched-capacitor CMFB
+* ----------------------------------------------------------------------------
+* CA senses the outputs continuously. Two CB sets alternate, one charged to
+* cmref - vbn while the other shares charge with CA, so that both phases see
+* the same load.
+XCAP   outp  vcmfb sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+XCAN   outn  vcmfb sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+XC1P   t1p   x1    sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+XC1N   t1n   x1    sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+XC2P   t2p   x2    sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+XC2N   t2n   x2    sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+
+* start-up clamp: the ramp leaves vcmfb near ground with the outputs at vdda,
+* and the small CB would take ten phases to lift the 2.5 pF of sink gates. The
+* followers pull vcmfb up whenever an output is a threshold above it, which
+* never happens within the output swing.
+XMSUP  vdda  outp  vcmfb vssa  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSUN  vdda  outn  vcmfb vssa  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* set 1, charged in phi1
+XS1A   t1p   phi1  cmref vssa  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal gate areas, so the n and p charges cancel
+XS1B   t1p   phi1b cmref vdda  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1C   t1n   phi1  cmref vssa  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1D   t1n   phi1b cmref vdda  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1E   x1    phi1  vbn   vssa  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1F   x1    phi1b vbn   vdda  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1G   t1p   phi2  outp  vssa  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1H   t1p   phi2b outp  vdda  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1I   t1n   phi2  outn  vssa  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1J   t1n   phi2b outn  vdda  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1K   x1    phi2  vcmfb vssa  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1L   x1    phi2b vcmfb vdda  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* set 2, charged in phi2
+XS2A   t2p   phi2  cmref vssa  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2B   t2p   phi2b cmref vdda  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2C   t2n   phi2  cmref vssa  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2D   t2n   phi2b cmref vdda  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2E   x2    phi2  vbn   vssa  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2F   x2    phi2b vbn   vdda  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2G   t2p   phi1  outp  vssa  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2H   t2p   phi1b outp  vdda  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2I   t2n   phi1  outn  vssa  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2J   t2n   phi1b outn  vdda  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2K   x2    phi1  vcmfb vssa  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2L   x2    phi1b vcmfb vdda  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends ota
