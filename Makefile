@@ -8,7 +8,7 @@ CORNER  ?= tt
 BENCH   ?= ramp
 VVP     := build/cosim/correction.vvp
 
-.PHONY: all build ramp sim test pytest signoff pending crossings clean
+.PHONY: all build ramp sim sine test pytest signoff pending plots clean
 
 all: build
 
@@ -17,9 +17,9 @@ all: build
 # ----------------------------------------------------------------------------
 build: $(VVP)
 
-$(VVP): rtl/correction.sv rtl/correction_cosim.sv
+$(VVP): rtl/correction.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ rtl/correction_cosim.sv rtl/correction.sv
+	iverilog -g2012 -s correction -o $@ rtl/correction.sv
 
 # ----------------------------------------------------------------------------
 # Main job and single benches
@@ -29,6 +29,10 @@ ramp: build
 
 sim: build
 	signoff sim signoff/adc.toml $(BENCH) --corner $(CORNER)
+
+# near-Nyquist sine through the whole converter, at one corner a call
+sine: build
+	signoff sim signoff/adc.toml sine --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Tests: Python tests and the whole sign-off
@@ -51,3 +55,10 @@ pending:
 
 clean:
 	rm -rf build spec
+
+# ----------------------------------------------------------------------------
+# Plots for the datasheet (needs matplotlib)
+# ----------------------------------------------------------------------------
+plots:
+	$(PYTHON) scripts/plot_ramp.py build/signoff/adc.sim.ramp/spec/ramp/tt/ramp_codes.csv doc/ramp_tt.png \
+	  "ramp bench, tt, schematic"

@@ -30,12 +30,15 @@ rbias    bias_src bias  50
 * ----------------------------------------------------------------------------
 * Fine phases
 * ----------------------------------------------------------------------------
-* Time zero sits 8 ns before the fine sampling edge (phi2e falls), so the
-* first strobe comes at 14.5 ns and the next ones every 200 ns.
-vtrack   track_src   0  pulse({vddd} 0 8.6n  0.4n 0.4n 100.3n 200n)
-vsample  sample_src  0  pulse({vddd} 0 8.1n  0.4n 0.4n 100.8n 200n)
-vcompare compare_src 0  pulse(0 {vddd} 9.3n  0.4n 0.4n 98.9n  200n)
-vclk     clk_src     0  pulse(0 {vddd} 14.3n 0.4n 0.4n 93.4n  200n)
+* The deck starts at a rising clk edge with the previous conversion still in
+* evaluation, so the pair's tail starts from ground as in steady state. A
+* start in reset left the tail 0.2 V high at the first strobe and moved the
+* switching points by up to 1.7 mV at ss_cold. The first fine strobe comes
+* at 106.5 ns and the next ones every 200 ns.
+vtrack   track_src   0  pulse(0 {vddd} 1.3n  0.4n 0.4n 98.9n  200n)
+vsample  sample_src  0  pulse(0 {vddd} 1.3n  0.4n 0.4n 98.4n  200n)
+vcompare compare_src 0  pulse({vddd} 0 0.6n  0.4n 0.4n 100.3n 200n)
+vclk     clk_src     0  pulse({vddd} 0 0.1n  0.4n 0.4n 105.8n 200n)
 rtrack   track_src   track    50
 rsample  sample_src  sample   50
 rcompare compare_src compare  50
@@ -44,10 +47,10 @@ rclk     clk_src     clk      50
 * ----------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------
-* The shared step sources stay at zero for the first conversion, where the
-* search runs, and set the overdrive of the later ones.
-vstepp   stepp 0  pwl(0 0 60n 0 60.4n 0 260n 0 260.4n 0)
-vstepn   stepn 0  pwl(0 0 60n 0 60.4n 0 260n 0 260.4n 0)
+* The shared step sources stay at zero during the search and set the
+* overdrive of the decision-time run.
+vstepp   stepp 0  pwl(0 0 160n 0 160.4n 0 360n 0 360.4n 0)
+vstepn   stepn 0  pwl(0 0 160n 0 160.4n 0 360n 0 360.4n 0)
 
 vinp1    inp1_src  stepp  {vcm}
 vinn1    inn1_src  stepn  {vcm}
@@ -133,11 +136,8 @@ let const.high = thr + span
 * ----------------------------------------------------------------------------
 * Successive approximation
 * ----------------------------------------------------------------------------
-* Every step converts twice and keeps the second decision. The first
-* conversion after the operating point starts with the pair's tail 0.2 V
-* higher than in steady state, which moved switching points by up to 1.7 mV
-* at ss_cold. A bracket that still touches an end of the span means the
-* switching point lies outside it, and that offset is not printed.
+* A bracket that still touches an end of the span means the switching point
+* lies outside it, and that offset is not printed.
 let const.round = 0
 while round < steps
   let const.level = (low + high)/2
@@ -163,7 +163,7 @@ while round < steps
   alter vinp31 dc = $&vp
   alter vinn31 dc = $&vn
 
-  tran 0.1n 230n 0 1n
+  tran 0.1n 125n 0 1n
   let last = length(time) - 1
   let half = v(vddd)[0]/2
   let const.dec[0] = (v(out1p)[last] - v(out1n)[last])/half
@@ -207,7 +207,8 @@ echo "search_step_mv = $&resolution"
 * Decision time at 1 mV overdrive
 * ----------------------------------------------------------------------------
 * Each input is parked 20 mV below its switching point for the first
-* conversion, then steps to 1 mV above it and to 1 mV below it.
+* conversion, then steps to 1 mV above it and to 1 mV below it. The figure
+* is the slowest of the ten decisions.
 let const.base = (low + high)/2 - 0.020
 let vp = vcm + base[0]/2
 let vn = vcm - base[0]/2
@@ -229,10 +230,10 @@ let vp = vcm + base[4]/2
 let vn = vcm - base[4]/2
 alter vinp31 dc = $&vp
 alter vinn31 dc = $&vn
-alter vstepp pwl = [ 0 0 60n 0 60.4n 0.0105 260n 0.0105 260.4n 0.0095 ]
-alter vstepn pwl = [ 0 0 60n 0 60.4n -0.0105 260n -0.0105 260.4n -0.0095 ]
+alter vstepp pwl = [ 0 0 160n 0 160.4n 0.0105 360n 0.0105 360.4n 0.0095 ]
+alter vstepn pwl = [ 0 0 160n 0 160.4n -0.0105 360n -0.0105 360.4n -0.0095 ]
 
-tran 0.1n 430n 0 1n
+tran 0.1n 530n 0 1n
 let half = v(vddd)[0]/2
 let low_half = -half
 meas tran strobe2 when v(clk)=$&half rise=2
@@ -242,16 +243,16 @@ let split8  = v(out8p) - v(out8n)
 let split16 = v(out16p) - v(out16n)
 let split24 = v(out24p) - v(out24n)
 let split31 = v(out31p) - v(out31n)
-meas tran up1    when split1=$&half       rise=1 td=210n
-meas tran up8    when split8=$&half       rise=1 td=210n
-meas tran up16   when split16=$&half      rise=1 td=210n
-meas tran up24   when split24=$&half      rise=1 td=210n
-meas tran up31   when split31=$&half      rise=1 td=210n
-meas tran down1  when split1=$&low_half   fall=1 td=410n
-meas tran down8  when split8=$&low_half   fall=1 td=410n
-meas tran down16 when split16=$&low_half  fall=1 td=410n
-meas tran down24 when split24=$&low_half  fall=1 td=410n
-meas tran down31 when split31=$&low_half  fall=1 td=410n
+meas tran up1    when split1=$&half       rise=1 td=300n
+meas tran up8    when split8=$&half       rise=1 td=300n
+meas tran up16   when split16=$&half      rise=1 td=300n
+meas tran up24   when split24=$&half      rise=1 td=300n
+meas tran up31   when split31=$&half      rise=1 td=300n
+meas tran down1  when split1=$&low_half   fall=1 td=500n
+meas tran down8  when split8=$&low_half   fall=1 td=500n
+meas tran down16 when split16=$&low_half  fall=1 td=500n
+meas tran down24 when split24=$&low_half  fall=1 td=500n
+meas tran down31 when split31=$&low_half  fall=1 td=500n
 let rising  = vector(5)*0
 let rising[0] = up1 - strobe2
 let rising[1] = up8 - strobe2

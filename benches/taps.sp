@@ -132,7 +132,6 @@ save v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(t
 +    v(vddd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14)
 +    v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18) v(f19) v(f20) v(f21) v(f22) v(f23) v(f24) v(f25) v(f26) v(f27) v(f28) v(f29) v(f30)
 
-
 * ----------------------------------------------------------------------------
 * Schedule and results
 * ----------------------------------------------------------------------------
@@ -195,16 +194,21 @@ end
 * Flash decisions
 * ----------------------------------------------------------------------------
 * Outputs are read 86 ns after each strobe, against the level sampled in
-* that period.
+* that period. An output between a quarter and three quarters of vddd
+* counts as wrong.
 let const.position = 1
 foreach out t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
   let const.k = 0
   while k lt periods
     let const.index = floor((90n + 200n*k)/0.05n + 0.5)
     let const.expected = vin[k] gt (position - 8)*0.0625
-    let const.decided = v($out)[index] gt half
-    if decided ne expected
+    let const.decided = v($out)[index]/half
+    if abs(decided - 1) lt 0.5
       let const.coarse_wrong = coarse_wrong + 1
+    else
+      if (decided gt 1) ne expected
+        let const.coarse_wrong = coarse_wrong + 1
+      end
     end
     let const.k = k + 1
   end
@@ -217,9 +221,13 @@ foreach out f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f1
   while k lt periods
     let const.index = floor((190n + 200n*k)/0.05n + 0.5)
     let const.expected = residue[k] gt (position - 16)*0.03125
-    let const.decided = v($out)[index] gt half
-    if decided ne expected
+    let const.decided = v($out)[index]/half
+    if abs(decided - 1) lt 0.5
       let const.fine_wrong = fine_wrong + 1
+    else
+      if (decided gt 1) ne expected
+        let const.fine_wrong = fine_wrong + 1
+      end
     end
     let const.k = k + 1
   end

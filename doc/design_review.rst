@@ -25,7 +25,66 @@ The findings, their severity and their coverage are listed in the following tabl
      - severity
      - fix as built
      - test or run, result
-@ROWS@
+   * - DR-01
+     - Kickback of direct fine comparators moves the residue at the strobe: with 31 gates on 0.5 pF lines, code 138 reads 136.
+     - serious
+     - Every comparator samples its input on 45 fF and compares against the taps after sampling, so no gate charge reaches the residue at the strobe.
+     - taps bench (both flashes on the real ladder): no wrong decision at tt and ss_cold; overlap bench (MDAC into the 31 fine comparators and the real ladder): fails with 2 LSB at tt, see DR case 1 below; ramp bench: 0 LSB at tt and ss_hot, 1 LSB at ff_cold (met); ss_cold had not finished when this was written
+   * - DR-02
+     - Cf was never reset, so each residue carried 96 % of the previous one.
+     - serious
+     - In phi1 both plates of Cf go to VCMI and the OTA outputs are shorted.
+     - mdac bench, consecutive conversions with no ones then one: residue within 0.18 fine LSB of 8*(Vin - DAC level) at every corner (row residue_accuracy met)
+   * - DR-03
+     - A 10 fF coarse sampler cannot meet its offset line.
+     - serious
+     - One comparator cell for both flashes with 45 fF per side and an 8 um2 pair.
+     - comparator bench, 30 fixed-seed mismatch samples: sigma 4.1 mV at tt (limit 5); the model ramp with coarse thresholds moved by 4 sigma is not built (pending: model)
+   * - DR-04
+     - Nothing delayed the DAC until the coarse decision.
+     - minor
+     - phi2d connects the DAC units after the latest coarse decision (2.6 ns after clkc at tt, 5.5 ns at ss_cold).
+     - mdac bench, thermometer stepping from 14 ones to 1 between conversions, settling taken on that step: residue correct, settling misses its row (pending)
+   * - DR-05
+     - A fine register on the code edge would mix samples.
+     - minor
+     - The code register takes the falling-edge coarse register and the fine latches directly.
+     - Icarus logic bench (consecutive samples across a coarse boundary against exactly one cycle of latency): 2019 passed, 0 failed; cosim bench in ngspice: no error at every corner
+   * - DR-06
+     - Mid-rail switches barely conduct at ss_cold.
+     - serious
+     - Transmission gates of nfet_01v8_lvt and pfet_01v8_lvt for every mid-rail level.
+     - ramp bench at ss_cold had not finished when this was written; the ramp held 1 LSB at ff_cold and 0 LSB at ss_hot, and the sine through the whole converter held 1 LSB at ss_hot and ff_cold; the switch-resistance and tracking benches are not built (pending: tracking_bench)
+   * - DR-07
+     - The common-mode feedback is not settled when the ramp starts converting.
+     - serious
+     - Sampler front end, start-up followers in the CMFB, and the ramp drops the first 12 conversions after a 1 us supply ramp.
+     - startup bench: common-mode error at the 16th amplify phase 5.4 mV at tt, 0.5 mV at ss_cold, 4.6 mV at ss_hot, 8.4 mV at ff_cold (limit 20 mV); within 5 mV from phase 12 at ss_cold and ss_hot, never within 5 mV at tt and ff_cold because of a static error of 5.4 and 8.4 mV; ramp bench from a supply ramp: 1 LSB at ff_cold and 0 LSB at ss_hot (met); ss_cold had not finished when this was written
+   * - DR-08
+     - The OTA offset reaches the residue multiplied by 1/beta and was not budgeted.
+     - serious
+     - Input pair of 84 um2 (pfet_01v8_lvt, 240/0.35 um).
+     - ota_offset bench, 30 samples at tt: sigma 1.72 mV at the OTA input (project row at most 2 mV, met). Referred to the converter input this is about 3 mV, so 3 sigma is about 9 mV against the plan's 6 mV line, which is missed. The ramp with mismatch is not run (pending: mismatch_ramp)
+   * - DR-09
+     - The settling budget held only above about 67 deg of phase margin.
+     - minor
+     - Design target of 70 deg at the slow corners.
+     - loop bench: 86.8 to 88.9 deg at every corner (project row at least 70 deg at ss_cold and ss_hot, met); mdac settling with the DAC at its real time fails at tt, ss_cold and ss_hot (pending)
+   * - DR-10
+     - Outer thresholds of a dual-pair comparator compare one-sided at the cold corners.
+     - serious
+     - With the sampler front end every comparator sees a difference near zero at its threshold.
+     - comparator bench at thresholds j = 1, 8, 16, 24, 31: nominal offsets within 2 mV at every corner; 30-sample sigma at j = 1 and 31 of 3.4 and 2.5 mV at tt
+   * - DR-11
+     - The ladder's noise line was about four times too low.
+     - minor
+     - The noise bench prints every line of the budget.
+     - noise bench at tt: 220 uV rms at 27 C and 227 uV rms at 85 C (limit 300), each term printed; the StrongARM's own noise is not yet in the estimate (pending: comparator_noise)
+   * - DR-12
+     - The CI target of 45 minutes exceeded the specification's 30.
+     - minor
+     - Ramp within 15 minutes at the slowest corner, CI within 30 minutes.
+     - The ramp takes about 69 CPU minutes at ss_hot, more than four times the plan's 15 minutes, because the netlist has about 2,560 transistors rather than 1,800 and each timepoint needs 4 to 5 Newton iterations. CI therefore takes well over 30 minutes; the run times are in the design notes.
 
 2. Second review
 ================
@@ -41,4 +100,19 @@ Each was checked by the shortest run that shows it.
      - failing case
      - fix as built
      - test or run, result
-@CASES@
+   * - 1
+     - No transistor run used the range overlap, so a clipping residue path could pass every row.
+     - Overlap bench: the MDAC with the fine flash, its thermometer forced one segment low and high for inputs 29 mV past coarse thresholds 1, 8 and 15 (project row overlap_absorbed, at most 1 LSB).
+     - The case held: 2 LSB at tt. The residue is right (within 6 mV), but fine comparators 1 and 2 fire for -490 mV. Still open and listed.
+   * - 2
+     - Transistors never saw a large change between samples or a moving input.
+     - Sine bench: 16 samples of a -1 dBFS sine at 2.19 MHz through the whole converter, each code held to 1 LSB of the input at its measured sampling instant (project row sine_nyquist).
+     - The case did not show: 1 LSB at ss_hot and ff_cold, met (make sine, outside CI because it takes 25 to 35 CPU minutes a corner); tt and ss_cold not run yet. The tracking bench of plan section 1 is not built (listed).
+   * - 3
+     - The common-mode loop loses most of its load in phi1, where its stability was never checked.
+     - The loop bench measures the common-mode margin in both phases and reports the lower.
+     - The case does not hold for this design: the phi1 margin is 71.7 to 85.1 deg and the phi2 margin 89.6 to 90.3 deg over the corners.
+   * - 4
+     - The settling bench had no true final value.
+     - The mdac bench takes the final value from a second conversion of the same input and code with phi2 and phi2d held high for 300 ns.
+     - The case held: with the true final value the residue misses 0.25 % at tt, ss_cold and ss_hot (1.27, 0.32 and 3.42 %). Still open and listed.

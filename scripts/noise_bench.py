@@ -95,7 +95,8 @@ rfbn outp sumn 1t noisy=0
 .control
 op
 print v(kit_ca) v(kit_dw)
-echo "residue_dc_mv = $&v(outp)"
+let residue_dc = 1000*(v(outp)-v(outn))
+echo "residue_dc_mv = $&residue_dc"
 noise v(outp,outn) vinp dec 20 {BAND[0]} {BAND[1]}
 setplot noise2
 echo "amplify_out_uv = $&onoise_total"
@@ -136,8 +137,9 @@ ipull sumn 0 pulse(0 1u 30n 0.1n 0.1n 10n 1)
 .tran 0.05n 50n
 .control
 run
-meas tran before find v(sump,sumn) at=29n
-meas tran after find v(sump,sumn) at=45n
+let difference = v(sump) - v(sumn)
+meas tran before find difference at=29n
+meas tran after find difference at=45n
 echo "step_v = $&after $&before"
 .endc
 """

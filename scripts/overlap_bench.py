@@ -18,6 +18,7 @@ from twostep.waves import read_wrdata, value_at  # noqa: E402
 
 THRESHOLDS = (1, 8, 15)
 READ_AT    = 150e-9       # fine latches read this long after the rising edge of their own conversion
+RESIDUE_AT = 99.5e-9      # just before the fine sampling instant
 T_MOVE     = 150e-9       # thermometer moved in the phase before the conversion that uses it
 
 
@@ -65,10 +66,11 @@ xfine resp resn {taps} vcm phi2 phi2e phi1 clkf
 .options klu
 .tran 1n {stop:.6e}
 .control
-save {' '.join(f'v(f{j})' for j in range(31))}
+save {' '.join(f'v(f{j})' for j in range(31))} v(resp) v(resn)
 run
 rusage all
 wrdata fine.txt {' '.join(f'v(f{j})' for j in range(31))}
+wrdata residue.txt v(resp) v(resn)
 .endc
 """
 
@@ -83,8 +85,13 @@ def main():
     folder = Path(env["DIR"])
     waves = read_wrdata(folder / "fine.txt", [f"f{j}" for j in range(31)])
     supply = float(env["VDDD"])
+    residue = read_wrdata(folder / "residue.txt", ["resp", "resn"])
     expected, measured, rows = [], [], []
     for offset, (code, count) in enumerate(chosen):
+        sampled = bench.edge(bench.SETTLE + offset) + RESIDUE_AT
+        ideal = 8 * (code_centre(code) - (count - 7.5) * 0.0625)
+        actual = value_at(*residue["resp"], sampled) - value_at(*residue["resn"], sampled)
+        print(f"code {code:3d}: residue {actual * 1e3:7.1f} mV at the fine sampling instant, ideal {ideal * 1e3:7.1f} mV")
         when = bench.edge(bench.SETTLE + offset) + READ_AT
         levels_now = [value_at(*waves[f"f{j}"], when) for j in range(31)]
         if any(0.3 * supply < level < 0.7 * supply for level in levels_now):

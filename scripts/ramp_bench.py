@@ -49,9 +49,10 @@ xadc vinp vinn vrefp vrefn vcm ibias clk
 
 {bench.logic_lines()}
 
-* KLU factors this netlist about three times faster than the default solver
+* KLU factors this netlist about three times faster than the default solver. The step is bounded at 2 ns,
+* not 1 ns, so that the slowest corner stays within the CI time limit.
 .options klu
-.tran 1n {stop:.6e}
+.tran 2n {stop:.6e}
 .control
 save {' '.join(f'v(code{bit})' for bit in range(8))} v(xadc.phi1e) v(inp_sine) v(inn_sine) i(vdda) i(vddd) v(vdda_in) v(vddd_in)
 run

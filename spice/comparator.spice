@@ -52,8 +52,8 @@ xboostn  topn clk sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 * StrongARM
 * ----------------------------------------------------------------------------
 * The plates see (threshold - Vin), so the pair gate on topn makes decp fall
-* when the input is above the threshold. 8 um2 of pair sets 2.6 mV of the
-* input-referred offset sigma.
+* when the input is above the threshold. The 8 um2 pair gives about 2.6 mV
+* of the input-referred offset sigma at tt.
 xtail    tail  clk  vssa vssa sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58
 xinp     intp  topn tail vssa sky130_fd_pr__nfet_01v8 w=8    l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinn     intn  topp tail vssa sky130_fd_pr__nfet_01v8 w=8    l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -72,7 +72,7 @@ xrstin   intn  clk  vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 * SR latch
 * ----------------------------------------------------------------------------
 * Inverters isolate the StrongARM from the latch. A latch gate on decp/decn
-* loads them by its stored state and gave 10 mV of hysteresis.
+* loads them by its stored state, which shifted the threshold by 10 mV.
 xbufpn   setin  decp  vssd   vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbufpp   setin  decp  vddd   vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xbufnn   rstin  decn  vssd   vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD      = 200e-9      # 5 MHz
 SUPPLY_RAMP = 1e-6        # supplies rise from zero
 FIRST_EDGE  = 0.25e-9     # middle of the first rising clk edge; the clock swing rises with vddd
-SETTLE      = 8           # conversions dropped after power-up, past the start-up bench's settled phase
+SETTLE      = 12          # conversions dropped after power-up: the start-up bench settles by phase 12 at ss_cold
 INPUT_MOVE  = 110e-9      # new input level, after the fine sampling instant, in the tracking phase
 VCM         = 0.80
 SOURCE_OHMS = 50
@@ -107,6 +107,7 @@ def run_ngspice(env, text, name):
     """Run a deck in the bench's folder. Returns the log and the CPU seconds; any failure raises."""
     folder = Path(env["DIR"])
     (folder / f"{name}.sp").write_text(text)
+    link_logic(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -140,6 +141,17 @@ CODE_HIGH = 1.0           # dac_bridge level of a logic 1
 RESET_END = SUPPLY_RAMP + 50e-9
 
 
+def link_logic(folder):
+    """ngspice lowers the case of d_cosim's path, so the Icarus image is linked into the run folder."""
+    image = ROOT / "build" / "cosim" / "correction.vvp"
+    if not image.is_file():
+        raise MeasurementError(f"{image} is missing; run make build")
+    link = Path(folder) / "correction.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(image)
+
+
 def logic_lines(coarse="t", fine="f"):
     """The RTL through Icarus, fed from the latches' outputs; the code comes back as eight analog nodes."""
     analog = ["clk", "rst_n"] + [f"{coarse}{i}" for i in reversed(range(15))] + [f"{fine}{j}" for j in reversed(range(31))]
@@ -149,7 +161,7 @@ vrst  rst_n 0 pwl 0 0 {RESET_END:.6e} 0 {RESET_END + 1e-9:.6e} {{vddd}}
 alevels [{' '.join(analog)}] [{' '.join(digital)}] to_logic
 .model to_logic adc_bridge in_low='vddd/2' in_high='vddd/2' rise_delay=1n fall_delay=1n
 alogic [{' '.join(digital)}] [{' '.join(f'd_code{bit}' for bit in reversed(range(8)))}] correction_rtl
-.model correction_rtl d_cosim simulation="ivlng" sim_args=["{ROOT}/build/cosim/correction.vvp"]
+.model correction_rtl d_cosim simulation="ivlng" sim_args=["correction.vvp"]
 acode [{' '.join(f'd_code{bit}' for bit in reversed(range(8)))}] [{' '.join(f'code{bit}' for bit in reversed(range(8)))}] to_level
 .model to_level dac_bridge out_low=0 out_high={CODE_HIGH} t_rise=0.2n t_fall=0.2n
 """

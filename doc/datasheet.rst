@@ -1,0 +1,190 @@
+.. ============================================================================
+.. datasheet.rst   datasheet of the two-step ADC
+.. ============================================================================
+
+=========================================
+8-bit 5 MS/s two-step subranging ADC
+=========================================
+
+1. Description
+==============
+
+The converter is an 8-bit, 5 MS/s two-step subranging ADC in SKY130 for the monitor channel of an
+optical-link receiver. It digitizes the received-power and eye-monitor voltages that steer the
+equalizer. It runs from 1.62 to 1.98 V over -40 to 85 C, takes a 1 V peak-to-peak differential input, and
+takes its clock, reference and bias current from the bench.
+
+A 4-bit coarse flash sets a switched-capacitor MDAC, which subtracts the coarse level and amplifies the
+residue by 8. A 5-bit fine flash converts the residue, and the logic joins both codes as
+d = 16*d1 + d2 - 8, clipped to 0 to 255. The residue gain is half the nominal 16, so the residue of a
+correct coarse decision fills the middle half of the fine range and any coarse error within +-31 mV at the
+input is corrected (range overlap, Chapter 2.2 of the doctoral thesis on the characterization and adaptive
+digital correction of multi-stage A/D converters).
+
+2. Changes from the bipolar two-step design
+===========================================
+
+The architecture follows the classic bipolar two-step converter and keeps its range overlap. Three
+blocks were replaced because they do not carry over to a 1.8 V CMOS process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 30 45
+
+   * - bipolar block
+     - this design
+     - reason
+   * - folding magnitude amplifiers and latches
+     - StrongARM comparators behind 45 fF samplers
+     - A StrongARM draws no static current. The sampler compares (threshold - input) around zero, so the
+       comparator threshold does not move with the input common mode, no device turns off at the outer
+       thresholds, and no kickback reaches the residue lines at the strobe.
+   * - current-steering subtracting DAC and residue amplifier
+     - switched-capacitor MDAC on cap_mim_m3_1
+     - Capacitor ratios match far better than resistor or current ratios in this process, and one
+       capacitor array both samples the input and subtracts the DAC level.
+   * - open-loop residue amplifier
+     - fully differential folded-cascode OTA in closed loop with switched-capacitor CMFB
+     - The gain of 8 is set by Cs/Cf, not by device gm, so it holds over the corners.
+
+3. Block diagram
+================
+
+The blocks and their signals are shown below.
+
+::
+
+   vinp/vinn --+--> coarse flash: 15 x (sampler + StrongARM), taps 2i / 32-2i ----- t[14:0] --+
+               |                                                                            v
+               +--> MDAC: 16 units + Cf per side, folded-cascode OTA, SC CMFB -- residue --> fine flash:
+                      ^ vrefp/vrefn/vcm                                     31 x (sampler + StrongARM) -- f[30:0]
+   ladder: 32 x res_high_po from vrefp to vrefn, decoupled taps                                    |
+   clk --> clock generator: phi1 phi1e phi2 phi2d phi2e, clkc, clkf     correction logic --> code[7:0]
+
+4. Pins
+=======
+
+The pins of the IP are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - pin
+     - direction
+     - description
+   * - vinp, vinn
+     - in
+     - 1 V p-p differential input around vcm
+   * - vrefp, vrefn, vcm
+     - in
+     - bench reference, 1.05 V, 0.55 V and 0.80 V
+   * - ibias
+     - in
+     - 10 uA bias current pushed in by the bench
+   * - clk
+     - in
+     - 5 MHz, 50 % duty
+   * - rst_n
+     - in
+     - logic reset, active low
+   * - code[7:0]
+     - out
+     - output code, one cycle of latency
+   * - vdda, vssa, vddd, vssd
+     - supply
+     - 1.62 to 1.98 V; the digital pair carries the clock generator, latches, drivers and logic
+
+5. Timing
+=========
+
+Every phase is derived from clk. The MDAC and the coarse flash sample on the falling edge of phi1e, about
+0.9 ns after clk rises at tt. The coarse decision is strobed by clkc, the DAC units connect when phi2d
+rises, and the residue is sampled by the fine flash on the falling edge of phi2e after clk falls. The coarse
+thermometer is registered on the falling clk edge, and the code register takes it with the fine latches on
+the next rising edge, which gives exactly one cycle of latency.
+
+The edges measured by the clocks bench are listed in the following table (times after the clk edge that
+starts them, in ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - edge
+     - tt
+     - ss_cold
+   * - phi1e falls, sampling instant
+     - 0.86
+     - 1.07
+   * - phi2 rises
+     - 2.54
+     - 3.47
+   * - clkc rises
+     - 6.13
+     - 9.07
+   * - phi2d rises, DAC connects
+     - 8.74
+     - 14.58
+   * - clkf rises, after clk falls
+     - 9.71
+     - 14.20
+
+6. Power-up
+===========
+
+After the supplies reach their level the common-mode feedback needs several clock cycles to settle. The
+start-up bench shows the output common mode within 5 mV by the 12th amplify phase at ss_cold. The first 12
+conversions after the start of a 1 us supply ramp are invalid, and every bench of the whole converter drops
+them.
+
+7. Performance
+==============
+
+The transfer of the transistor ramp at tt is shown below. Every one of the 64 points, at the centres of
+codes 2, 6, ..., 254, converts to its ideal code.
+
+.. image:: ramp_tt.png
+
+The results of every row, with the run that made each, are listed in the table of the README. The power
+is 1.08 mW at tt (ramp bench, tt, schematic), of which the OTA with its bias and CMFB takes about
+0.95 mW. The figures that the specification requires and this first cut misses are the residue settling
+(3.42 % at ss_hot against 0.25 %) and, from the same cause, the residue gain at ss_hot (7.865 against 7.92
+to 8.08). Both come from the fine flash, which loads each residue line with 2.2 to 2.3 pF rather than the
+1.6 pF of the budget. The residue error that this leaves is at most 0.18 of a fine step, so the code
+error of the ramp stays at 0 LSB.
+
+8. Noise
+========
+
+ngspice has no periodic noise analysis, so the noise of this clocked circuit is an estimate. It is the
+root sum of squares of the lines below, from .noise of the amplify phase and of the ladder, plus the
+sampled kT/C of the capacitances in the netlist (noise bench, tt, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - source, referred to the input
+     - 27 C (uV rms)
+     - 85 C (uV rms)
+   * - MDAC sampled kT/C, summing-node capacitance weighed in the netlist
+     - 191.9
+     - 213.7
+   * - amplify phase (OTA and switches), divided by 8
+     - 95.0
+     - 50.4
+   * - fine sampler kT/C, divided by 8
+     - 51.2
+     - 56.0
+   * - ladder taps, divided by 8
+     - 5.8
+     - 6.4
+   * - total
+     - 220.3
+     - 226.7
+
+The StrongARM's own noise is not yet in the estimate. The amplify-phase line falls from 27 C to 85 C,
+which is not explained yet. Noiseless resistors of 10 Gohm and 1 Tohm give the floating summing nodes their
+DC point in that run, and that point may differ between the two temperatures.
+

@@ -1,0 +1,244 @@
+.. ============================================================================
+.. design_notes.rst   design failures, their causes and fixes
+.. ============================================================================
+
+=============
+Design notes
+=============
+
+1. Design failures
+==================
+
+Each failure met while the first cut was built is listed once, with its cause and the fix that is now in
+the netlist or bench. A failure without a fix is marked open and stands in the pending list.
+
+1.1 Residue amplifier
+---------------------
+
+The following failures were met on the OTA and the capacitor array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The common-mode reference of the CMFB was 130 mV off.
+     - The kit's width bins made a wide mirror device and a narrow one disagree by about 30 %.
+     - Every mirror is built from one unit device (nfet 3/3, pfet 3/1) repeated.
+   * - DC gain was 64 dB against 66 dB needed.
+     - The input pair's low output resistance loaded the folding node.
+     - Input cascodes (lvt, 300/1 um, gate at vssa) screen the pair; the gain is now about 73 dB.
+   * - The floating bottom plates were kicked before phi2d.
+     - Channel charge of wide input switches.
+     - The input transmission gates are kept at 1/2 um, trading kick against tracking speed.
+   * - The settling time constant was 16 ns even on the 1.4 pF development load.
+     - Too little transconductance for the feedback factor.
+     - Tail current raised from 320 to 400 uA, input cascodes widened, CMFB capacitors halved.
+   * - After the supply ramp the outputs sat at vdda for about ten phases.
+     - The small CMFB capacitors could not lift 2.5 pF of sink gates.
+     - Start-up followers lift the CMFB node. At ss_cold the outputs still stay high for three phases.
+   * - Static common-mode error was -3.7 mV at ss_cold.
+     - The CMFB reference did not copy the input device, and its switch gate areas were unequal.
+     - A copy of the input device was added to the reference and the switch gate areas balanced.
+   * - The ideal residue in the mdac bench was off by the reference drop.
+     - The ladder's 78 uA flows through the bench reference's 10 ohm.
+     - The bench takes the ideal residue from the measured reference.
+   * - Residue settling misses the specification's 0.25 % with the real fine flash (open).
+     - The fine flash loads each residue line with 2.2 to 2.3 pF, against 1.6 pF in the plan. About 15 fF
+       of switch junction on each sampler plate and the estimated wiring make the difference.
+     - None yet. Meeting the row needs about 13 MHz of loop bandwidth, an OTA near 1.7 mW, or a lighter
+       fine-flash input. The row stands in the pending list with its best figure.
+
+1.2 Comparator and ladder
+-------------------------
+
+The following failures were met on the comparator, the ladder and the flashes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The threshold moved by 10 mV with the stored code.
+     - SR-latch gates on the StrongARM outputs loaded them according to the stored state.
+     - Inverters sit between the StrongARM and the latch.
+   * - Switching points were about 3 mV off in the comparator bench.
+     - ngspice's default reltol let the floating sampler plates drift.
+     - The comparator and taps benches set reltol = 1e-4.
+   * - The outer thresholds moved by up to 15 mV at ss_cold.
+     - The pair's kick at the strobe returned through unequal reference-switch resistances.
+     - The reference pfet is about six times the nfet, and 4.2 fF capacitors from clk lift the plates.
+       The outer thresholds are now within 2 mV at every corner.
+   * - A decision at 1 mV took 2.2 ns at tt and 4.2 ns at ss_cold.
+     - The kick pulled the gates down at the strobe.
+     - The same 4.2 fF clk capacitors.
+   * - Offset sigma was about 5 mV.
+     - A 3 um2 input pair.
+     - An 8 um2 pair and longer latch nfets; sigma is now 4.1 to 4.2 mV.
+   * - 14 of 30 ss_cold samples failed the decision-time measures.
+     - The deck started from the operating point, which left the tail 0.2 V high at the first strobe.
+     - The deck starts in evaluation.
+   * - The fine tap error was 4.2 mV.
+     - Large reference switches (n 2 um, p 14 um) moved channel charge through the taps.
+     - The switches are n 1.2 um and p 7 um.
+   * - The taps were 5.6 mV off at the coarse strobe and 6.1 mV at the fine strobe.
+     - 1 pF of MIM decoupling alone.
+     - An lvt nfet gate of 80/5 um (about 3 pF) sits under each tap's MIM.
+   * - The fine taps still miss the plan's 1 mV at the fine strobe (3.2 to 3.3 mV, open).
+     - The sampler connection charge recovers slowly through the 6.4 kohm ladder.
+     - None yet. The error is about 0.13 LSB at the input. Closing it needs about three times the
+       decoupling area, a lower ladder resistance, or smaller reference switches.
+   * - Two fine comparators decided wrong for a residue of -490 mV in the overlap bench (open).
+     - Not found yet. The residue itself was within 6 mV of its ideal value at the fine sampling instant,
+       and the same comparators decided correctly at -480 mV.
+     - None yet. The overlap row stands in the pending list.
+
+1.3 Clock generator and logic
+-----------------------------
+
+The following failures were met on the clock generator and the correction logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - A current-starved phi2d delay varied 28 times from tt to ss_cold.
+     - Its diode-stack bias followed the pfet threshold, about 1 V at ss_cold.
+     - A weak pull-up into a MIM, which spreads 2.1 times against the comparator's 1.9 times.
+   * - The first cut missed three timing rules at ff_cold (phi1e lead 0.24 ns, clkc 2.31 ns, clkf 4.14 ns).
+     - Too little delay in the fast corner.
+     - Late-clock inverters with L = 0.7 um and longer poly resistors (39 um and 85 um).
+   * - Non-overlap was 0.48 ns at ff_cold with light loads.
+     - The feedback delay was too short.
+     - Four feedback inverters with L = 0.35 um.
+   * - Complement skew reached 0.29 ns at ss_cold.
+     - The pre-driver was too wide for its input.
+     - The two-stage pre-driver was narrowed to 1.5/3.5 um.
+   * - Every code read 0 in d_cosim while ngspice printed only a warning.
+     - ngspice lowers the case of the d_cosim path.
+     - The Icarus image is linked into each run folder under a lower-case name.
+   * - Icarus rejected an automatic int with an initializer inside a loop.
+     - A limit of the simulator.
+     - The assignment moved into the loop body.
+
+1.4 Benches and flow
+--------------------
+
+The following failures were in the benches and the simulation set-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - A loop bench took 8 minutes.
+     - Every alterparam and reset expands the fine flash again (50 to 85 s each).
+     - The bench changes its sources with alter, and takes about 90 s.
+   * - A measure on v(a,b) failed inside .control.
+     - ngspice does not evaluate a node difference there.
+     - The difference is formed with let and measured as a vector.
+   * - The ramp deck could not find flash_coarse.
+     - A command bench reads its parents through ngspice, which does not follow signoff's inlining.
+     - adc_core.spice includes its parent files itself.
+   * - The transistor ramp ran more than 30 minutes at tt and did not finish.
+     - About 2,560 transistors (46 comparators of 41 devices make three quarters) take 12 ms for each Newton
+       iteration, and the 1 ns step bound gives about 300 timepoints a cycle with 4 to 5 iterations each.
+     - The ramp uses KLU, which halves the analysis time. It is still slower than the plan's 15 minutes,
+       see the run times below.
+
+2. Run times
+============
+
+The CPU time of every bench at every corner is listed below, in seconds on one thread, as reported for
+the whole `signoff sim signoff/adc.toml BENCH --corner CORNER` command (the ramp and sine benches report
+their ngspice time as cpu_s). The machine ran six to nine simulations at once on eight cores, so the
+figures are higher than on an idle machine. Mismatch benches give the total of their 30 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - ramp
+     - 4403
+     - more than 5850 (not finished when recorded)
+     - 4117
+     - 5178
+   * - sine (outside CI)
+     - not run
+     - not run
+     - 1553
+     - 2088
+   * - overlap
+     - 408
+     - 363
+     - 447
+     - 829
+   * - mdac
+     - 268
+     - 285
+     - 314
+     - 596
+   * - loop
+     - 89
+     - 94
+     - 30
+     - 231
+   * - startup
+     - 443
+     - 524
+     - 474
+     - 499
+   * - comparator, 30 samples
+     - 534
+     - 542 (wall, one run at a time)
+     - 523 (wall, one run at a time)
+     - 603 (wall, one run at a time)
+   * - taps
+     - 164
+     - 183
+     - 182
+     - 192
+   * - clocks
+     - 31
+     - 29
+     - 32
+     - 36
+   * - cosim
+     - 34
+     - 29
+     - 29
+     - 31
+   * - noise (27 C and 85 C)
+     - 62
+     - not in a row
+     - not in a row
+     - not in a row
+   * - ota_offset, 30 samples
+     - 16
+     - not in a row
+     - not in a row
+     - not in a row
+
+The transistor ramp misses the plan's 15 minutes on one thread at the slowest corner by more than four
+times. The netlist holds about 2,560 transistors against the 1,800 of the plan, three quarters of them in
+the 46 comparators, and each Newton iteration costs about 12 ms. The 1 ns step bound gives about 300
+timepoints a cycle with 4 to 5 iterations each. In a 1.6 us trial a step bound of 2 ns cut the analysis
+time by 17 % and one of 4 ns by 26 %. With the 1 ns bound the ramp at ss_cold ran for more than 97 CPU
+minutes, which with the planted fault's reruns leaves too little of CI's 120-minute limit. The ramp bench
+therefore bounds the step at 2 ns. The ramp figures recorded in this document and the README were made with
+the 1 ns bound, and the CI run of the same netlists with the 2 ns bound gives the figures of record. The
+whole sign-off in CI takes well over its 30-minute aim, with the ramps as the critical path.

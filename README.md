@@ -1,0 +1,104 @@
+<!-- ======================================================================== -->
+<!-- README.md   two-step ADC IP                                              -->
+<!-- ======================================================================== -->
+
+# 8-bit 5 MS/s two-step subranging ADC in SKY130
+
+This IP is an 8-bit, 5 MS/s two-step subranging ADC for the monitor channel of an optical-link receiver.
+It digitizes the received-power and eye-monitor voltages that steer the equalizer, runs from 1.62 to
+1.98 V over -40 to 85 C, and takes a 1 V peak-to-peak differential input. A 4-bit coarse flash drives a
+switched-capacitor MDAC with a residue gain of 8, half the nominal 16, and a 5-bit fine flash converts the
+residue. The logic joins the codes as d = 16*d1 + d2 - 8, clipped to 0 to 255, so a coarse error within
++-31 mV at the input is corrected (range overlap). Every analog block is hand-written SPICE on the SKY130
+PDK, and the correction logic is SystemVerilog that runs inside ngspice through d_cosim.
+
+```
+ vinp/vinn --+--> coarse flash: 15 x (sampler + StrongARM) ------------- t[14:0] --+
+             |                                                                    v
+             +--> MDAC: 16 units + Cf per side, folded-cascode OTA, SC CMFB -- residue --> fine flash:
+                    ^ vrefp/vrefn/vcm                          31 x (sampler + StrongARM) -- f[30:0]
+ ladder: 32 x res_high_po, decoupled taps                                                 |
+ clk --> clock generator: phi1 phi1e phi2 phi2d phi2e, clkc, clkf     correction logic --> code[7:0]
+```
+
+## Results
+
+The table gives the worst figure of each row over the four corners (tt; ss_cold and ss_hot at 1.62 V,
+-40 C and 85 C; ff_cold at 1.98 V, -40 C). Every figure comes from the schematic (SPICE netlists with
+junction areas and estimated wire loads), since no block is drawn yet. Each was printed by
+`signoff sim signoff/adc.toml BENCH --corner CORNER` on the netlists of this commit, and the run names the
+bench and the corner of the worst figure. The ramp figures were made with a 1 ns step bound; the ramp bench
+now bounds the step at 2 ns to keep CI within its time limit (see the design notes).
+
+| row | limit | worst figure | status | run |
+|---|---|---|---|---|
+| ramp_typical: 64-point ramp, worst code error | at most 1 LSB | 0 LSB | met | ramp, tt, schematic |
+| ramp: the same at every corner | at most 1 LSB | 1 LSB | met at tt, ss_hot and ff_cold; ss_cold still running when this was written | ramp, ff_cold (code 2 read as 1), schematic |
+| power while converting, bench reference excluded | at most 2 mW | 1.08 mW | met | ramp, tt, schematic |
+| model_agreement | at most 1 LSB | not built | pending | the real-number model does not exist yet |
+| mdac_gain: closed-loop residue gain | 7.92 to 8.08 | 7.865 | unmet | mdac, ss_hot, schematic |
+| mdac_settling: error 90 ns into the amplify phase | at most 0.25 % | 3.42 % | unmet | mdac, ss_hot, schematic |
+| ota_phase_margin: differential loop | at least 60 deg | 86.8 deg | met | loop, ff_cold, schematic |
+| cm_phase_margin: common-mode loop, lower of both phases | at least 45 deg | 71.7 deg | met | loop, ss_cold, schematic |
+| cmfb_startup: CM error at the 16th amplify phase | at most 20 mV | 8.4 mV | met | startup, ff_cold, schematic |
+| fine_offset_sigma: 30 mismatch samples | at most 5 mV | 4.25 mV | met | comparator, ff_cold, schematic |
+| noise: input-referred estimate | at most 300 uV rms | 227 uV rms | met | noise, tt at 85 C, schematic |
+| sndr, sfdr (stretch): model | 46 dB, 60 dB | not built | pending | the real-number model does not exist yet |
+| logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | 0, 0, 0, 0 ns, 0 ns | not built | pending | the model bench and the flow script do not exist yet |
+
+The project's own rows, from the plan's review, are listed below in the same way.
+
+| row | limit | worst figure | status | run |
+|---|---|---|---|---|
+| residue_accuracy: residue error in fine steps | at most 0.5 | 0.18 | met | mdac, ss_hot, schematic |
+| overlap_absorbed: coarse decision one segment off | at most 1 LSB | 2 LSB | unmet | overlap, tt, schematic |
+| ota_phase_margin_design | at least 70 deg at the slow corners | 87.6 deg | met | loop, ss_hot, schematic |
+| ota_offset_sigma: OTA input, 30 samples | at most 2 mV | 1.72 mV | met | ota_offset, tt, schematic |
+| comparator offset sigma at j = 1 and j = 31 | at most 5 mV | 3.53 mV (j = 1) | met | comparator, ff_cold, schematic |
+| coarse_tap_error at the coarse strobe | at most 3 mV | 2.18 mV | met | taps, ss_cold, schematic |
+| fine_tap_error at the fine strobe | at most 1 mV | 3.77 mV | unmet | taps, ss_hot, schematic |
+| coarse and fine decisions with the real ladder | 0 wrong | 0 | met | taps, every corner, schematic |
+| clock rules: phi1e lead, non-overlap, clkc, clkf, tracking | 0.3, 0.5, 2.5, 5, 95 ns | 0.39, 0.73, 2.77, 5.60, 98.3 ns | met | clocks, ff_cold (ss_cold for tracking), schematic |
+| logic_in_ngspice: RTL in d_cosim, code errors | 0 | 0 | met | cosim, every corner, schematic |
+| near-Nyquist sine, 16 samples (make sine, outside CI) | at most 1 LSB | 1 LSB | met at ss_hot and ff_cold | sine, ss_hot and ff_cold, schematic |
+
+The verdict of the whole sign-off is SIGNOFF OPEN: every failing item stands in `signoff/pending`.
+
+## Set-up and use
+
+The project needs the machine's EDA tools on PATH: `signoff` (the sign-off command), ngspice 45 with
+XSPICE and the Icarus d_cosim link, Icarus Verilog, Yosys with read_slang, and the SKY130 PDK under
+`$PDK_ROOT`. The signoff command is a tool that the project needs, not part of it. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`.
+
+On a fresh machine two commands do all the set-up. The first runs the main job, the converter's ramp at
+the typical corner:
+
+```
+make ramp
+```
+
+The second runs the tests, the Python tests and the whole sign-off of every configuration in `signoff/`:
+
+```
+make test
+```
+
+Both build the Icarus image of the logic first. `make sim BENCH=mdac CORNER=ss_cold` runs one bench at
+one corner. `.ci/run` installs the Python packages of `requirements.txt` and runs `make test`.
+
+## Layout of the repository
+
+The files are arranged as in the following table.
+
+| folder | content |
+|---|---|
+| `spice/` | one subcircuit a file: leaves (comparator, ladder, ota, mdac_array, clockgen) and parents (mdac, flash_coarse, flash_fine, adc_core) |
+| `benches/` | ngspice decks of the block benches |
+| `scripts/` | command benches of the whole converter and the noise estimate |
+| `twostep/` | measurement code (ideal transfer, code error, waveform reading) |
+| `rtl/` | correction logic |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | Python tests, the logic testbench and planted faults |
+| `doc/` | datasheet, design review and design notes |
