@@ -61,23 +61,29 @@ def static_phases(phase_one):
     return "\n".join(lines)
 
 
-def deck(env):
-    taps = " ".join(f"tap{k}" for k in range(1, 32))
-    therm = " ".join(f"t{i}" for i in range(15))
-    fine = " ".join(f"f{j}" for j in range(31))
-    ones = "\n".join(f"vt{i} t{i} 0 {{{'vddd' if i < 8 else 0}}}" for i in range(15))
-    return bench.front(env, "noise estimate") + f"""
+def static_levels(vin, ones, input_ac=""):
+    """Supplies, bench reference, bias, a held input and a thermometer of the given ones count."""
+    thermometer = "\n".join(f"vt{i} t{i} 0 {{{'vddd' if i < ones else 0}}}" for i in range(15))
+    return f"""
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 vrefp vrefp 0 1.05
 vrefn vrefn 0 0.55
 vcm  vcm 0 0.8
 ibias vdda ibias 10u
-vinp vinp 0 {0.8 + 0.015625} ac 1
-vinn vinn 0 {0.8 - 0.015625}
+vinp vinp 0 {0.8 + vin / 2}{input_ac}
+vinn vinn 0 {0.8 - vin / 2}
+{thermometer}
+"""
+
+
+def deck(env):
+    taps = " ".join(f"tap{k}" for k in range(1, 32))
+    therm = " ".join(f"t{i}" for i in range(15))
+    fine = " ".join(f"f{j}" for j in range(31))
+    return bench.front(env, "noise estimate") + static_levels(0.03125, 8, " ac 1") + f"""
 vca  kit_ca 0 {{sw_cap_mim_ca*1e15}}
 vdw  kit_dw 0 {{sw_cap_mim_dw*1e6}}
-{ones}
 
 * amplify phase, DAC connected, residue near zero
 {static_phases(False)}
@@ -111,17 +117,7 @@ echo "ladder_out_uv = $&onoise_total"
 def weigh_deck(env):
     """Summing-node capacitance just after the top plates open, by pushing in a known charge."""
     therm = " ".join(f"t{i}" for i in range(15))
-    ones = "\n".join(f"vt{i} t{i} 0 0" for i in range(15))
-    return bench.front(env, "summing-node capacitance") + f"""
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vddd}}
-vrefp vrefp 0 1.05
-vrefn vrefn 0 0.55
-vcm  vcm 0 0.8
-ibias vdda ibias 10u
-vinp vinp 0 0.8
-vinn vinn 0 0.8
-{ones}
+    return bench.front(env, "summing-node capacitance") + static_levels(0.0, 0) + f"""
 vphi1 phi1 0 {{vddd}}
 vphi1b phi1b 0 0
 vphi1e phi1e 0 pwl 0 {{vddd}} 20n {{vddd}} 20.5n 0
