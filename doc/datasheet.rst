@@ -172,8 +172,8 @@ sampled kT/C of the capacitances in the netlist (noise bench, tt, schematic).
      - 191.9
      - 213.7
    * - amplify phase (OTA and switches), divided by 8
-     - 95.0
-     - 50.4
+     - 47.0
+     - 50.3
    * - fine sampler kT/C, divided by 8
      - 51.2
      - 56.0
@@ -181,10 +181,10 @@ sampled kT/C of the capacitances in the netlist (noise bench, tt, schematic).
      - 5.8
      - 6.4
    * - total
-     - 220.3
-     - 226.7
+     - 204.2
+     - 226.6
 
-The StrongARM's own noise is not yet in the estimate. The amplify-phase line falls from 27 C to 85 C,
-which is not explained yet. Noiseless resistors of 10 Gohm and 1 Tohm give the floating summing nodes their
-DC point in that run, and that point may differ between the two temperatures.
+The StrongARM's own noise is not yet in the estimate. The summing node weighs 715 fF at the sampling
+instant (401 fF of sampling units, 50 fF of Cf, the rest the OTA's input pair and the switches), so the
+MDAC's kT/C line sits at the budget's 190 uV.
 

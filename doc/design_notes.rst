@@ -146,6 +146,11 @@ The following failures were in the benches and the simulation set-up.
    * - A measure on v(a,b) failed inside .control.
      - ngspice does not evaluate a node difference there.
      - The difference is formed with let and measured as a vector.
+   * - The amplify-phase noise at 27 C was twice that at 85 C.
+     - The noiseless 1 Tohm resistors that give the floating summing nodes a DC point turned junction
+       leakage into volts, and the outputs railed at 27 C.
+     - The DC network is 1 Gohm to vcmi and 10 Gohm of feedback, a DC gain of 10; the residue now sits
+       at zero at both temperatures.
    * - The ramp deck could not find flash_coarse.
      - A command bench reads its parents through ngspice, which does not follow signoff's inlining.
      - adc_core.spice includes its parent files itself.
@@ -223,7 +228,7 @@ figures are higher than on an idle machine. Mismatch benches give the total of t
      - 29
      - 31
    * - noise (27 C and 85 C)
-     - 62
+     - 46
      - not in a row
      - not in a row
      - not in a row

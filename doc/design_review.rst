@@ -79,7 +79,7 @@ The findings, their severity and their coverage are listed in the following tabl
      - The ladder's noise line was about four times too low.
      - minor
      - The noise bench prints every line of the budget.
-     - noise bench at tt: 220 uV rms at 27 C and 227 uV rms at 85 C (limit 300), each term printed; the StrongARM's own noise is not yet in the estimate (pending: comparator_noise)
+     - noise bench at tt: 204 uV rms at 27 C and 227 uV rms at 85 C (limit 300), each term printed; the StrongARM's own noise is not yet in the estimate (pending: comparator_noise)
    * - DR-12
      - The CI target of 45 minutes exceeded the specification's 30.
      - minor

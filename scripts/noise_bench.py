@@ -93,10 +93,11 @@ xladder vrefp vrefn {taps} 0 ladder
 xfine outp outn {taps} vcm phi2 phi2e phi1 clkf {fine} vdda 0 vddd 0 flash_fine
 
 * The summing nodes float in the amplify phase; these noiseless resistors give them a DC point only.
-rdcp sump vcmi 10g noisy=0
-rdcn sumn vcmi 10g noisy=0
-rfbp outn sump 1t noisy=0
-rfbn outp sumn 1t noisy=0
+* Junction leakage through 1 Tohm railed the outputs at 27 C, so the DC gain of this network is kept at 10.
+rdcp sump vcmi 1g noisy=0
+rdcn sumn vcmi 1g noisy=0
+rfbp outn sump 10g noisy=0
+rfbn outp sumn 10g noisy=0
 
 .control
 op

@@ -42,7 +42,7 @@ now bounds the step at 2 ns to keep CI within its time limit (see the design not
 | cm_phase_margin: common-mode loop, lower of both phases | at least 45 deg | 71.7 deg | met | loop, ss_cold, schematic |
 | cmfb_startup: CM error at the 16th amplify phase | at most 20 mV | 8.4 mV | met | startup, ff_cold, schematic |
 | fine_offset_sigma: 30 mismatch samples | at most 5 mV | 4.25 mV | met | comparator, ff_cold, schematic |
-| noise: input-referred estimate | at most 300 uV rms | 227 uV rms | met | noise, tt at 85 C, schematic |
+| noise: input-referred estimate | at most 300 uV rms | 226.6 uV rms | met | noise, tt at 85 C, schematic |
 | sndr, sfdr (stretch): model | 46 dB, 60 dB | not built | pending | the real-number model does not exist yet |
 | logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | 0, 0, 0, 0 ns, 0 ns | not built | pending | the model bench and the flow script do not exist yet |
 
