@@ -9,7 +9,6 @@
 """
 
 import csv
-import math
 import sys
 from pathlib import Path
 
