@@ -89,8 +89,9 @@ Both build the Icarus image of the logic first. `make sim BENCH=mdac CORNER=ss_c
 one corner, and `make sine CORNER=ss_hot` runs the near-Nyquist sine through the whole converter, which is
 kept out of CI for its run time. `make plots` redraws the datasheet's ramp plot from the last `make ramp`
 (it needs matplotlib). `.ci/run` installs the Python packages of `requirements.txt` and runs `make test`.
-The whole sign-off takes about 90 minutes on eight cores, far over the 30 minutes aimed at, because the
-transistor ramp alone needs 70 to 100 CPU minutes a corner.
+The whole sign-off is expected to take about 90 minutes on eight cores, far over the 30 minutes aimed at,
+because the transistor ramp alone needs 70 to 100 CPU minutes a corner. That estimate comes from the
+single-corner runs; no whole run had been timed when this was written.
 
 ## Layout of the repository
 
