@@ -92,9 +92,11 @@ The following failures were met on the comparator, the ladder and the flashes.
      - The sampler connection charge recovers slowly through the 6.4 kohm ladder.
      - None yet. The error is about 0.13 LSB at the input. Closing it needs about three times the
        decoupling area, a lower ladder resistance, or smaller reference switches.
-   * - Two fine comparators decided wrong for a residue of -490 mV in the overlap bench (open).
-     - Not found yet. The residue itself was within 6 mV of its ideal value at the fine sampling instant,
-       and the same comparators decided correctly at -480 mV.
+   * - Two fine comparators decided wrong for a residue of -490 mV in the overlap bench at tt (open).
+     - Not found yet. The residue was within 6 mV of its ideal value at the fine sampling instant. A run
+       with comparator 1's nodes saved showed its plates 15.5 mV apart in the right direction before the
+       strobe, and the StrongARM still resolved the other way. The same comparator resolved correctly with
+       9.2 mV in a later conversion, whose clkf edge came about 0.6 ns later.
      - None yet. The overlap row stands in the pending list.
 
 1.3 Clock generator and logic
