@@ -181,7 +181,7 @@ figures are higher than on an idle machine. Mismatch benches give the total of t
      - ff_cold
    * - ramp
      - 4403
-     - more than 5850 (not finished when recorded)
+     - over 5950, stopped unfinished
      - 4117
      - 5178
    * - sine (outside CI)
@@ -244,7 +244,7 @@ The transistor ramp misses the plan's 15 minutes on one thread at the slowest co
 times. The netlist holds about 2,560 transistors against the 1,800 of the plan, three quarters of them in
 the 46 comparators, and each Newton iteration costs about 12 ms. The 1 ns step bound gives about 300
 timepoints a cycle with 4 to 5 iterations each. In a 1.6 us trial a step bound of 2 ns cut the analysis
-time by 17 % and one of 4 ns by 26 %. With the 1 ns bound the ramp at ss_cold ran for more than 97 CPU
+time by 17 % and one of 4 ns by 26 %. With the 1 ns bound the ramp at ss_cold was stopped unfinished after 99 CPU
 minutes, which with the planted fault's reruns leaves too little of CI's 120-minute limit. The ramp bench
 therefore bounds the step at 2 ns. The ramp figures recorded in this document and the README were made with
 the 1 ns bound, and the CI run of the same netlists with the 2 ns bound gives the figures of record. The

@@ -29,7 +29,7 @@ The findings, their severity and their coverage are listed in the following tabl
      - Kickback of direct fine comparators moves the residue at the strobe: with 31 gates on 0.5 pF lines, code 138 reads 136.
      - serious
      - Every comparator samples its input on 45 fF and compares against the taps after sampling, so no gate charge reaches the residue at the strobe.
-     - taps bench (both flashes on the real ladder): no wrong decision at tt and ss_cold; overlap bench (MDAC into the 31 fine comparators and the real ladder): fails with 2 LSB at tt, see DR case 1 below; ramp bench: 0 LSB at tt and ss_hot, 1 LSB at ff_cold (met); ss_cold had not finished when this was written
+     - taps bench (both flashes on the real ladder): no wrong decision at tt and ss_cold; overlap bench (MDAC into the 31 fine comparators and the real ladder): fails with 2 LSB at tt, see DR case 1 below; ramp bench: 0 LSB at tt and ss_hot, 1 LSB at ff_cold (met); the ss_cold run was stopped unfinished after 100 minutes
    * - DR-02
      - Cf was never reset, so each residue carried 96 % of the previous one.
      - serious
@@ -54,12 +54,12 @@ The findings, their severity and their coverage are listed in the following tabl
      - Mid-rail switches barely conduct at ss_cold.
      - serious
      - Transmission gates of nfet_01v8_lvt and pfet_01v8_lvt for every mid-rail level.
-     - ramp bench at ss_cold had not finished when this was written; the ramp held 1 LSB at ff_cold and 0 LSB at ss_hot, and the sine through the whole converter held 1 LSB at ss_hot and ff_cold; the switch-resistance and tracking benches are not built (pending: tracking_bench)
+     - ramp bench at the ss_cold run was stopped unfinished after 100 minutes; the ramp held 1 LSB at ff_cold and 0 LSB at ss_hot, and the sine through the whole converter held 1 LSB at ss_hot and ff_cold; the switch-resistance and tracking benches are not built (pending: tracking_bench)
    * - DR-07
      - The common-mode feedback is not settled when the ramp starts converting.
      - serious
      - Sampler front end, start-up followers in the CMFB, and the ramp drops the first 12 conversions after a 1 us supply ramp.
-     - startup bench: common-mode error at the 16th amplify phase 5.4 mV at tt, 0.5 mV at ss_cold, 4.6 mV at ss_hot, 8.4 mV at ff_cold (limit 20 mV); within 5 mV from phase 12 at ss_cold and ss_hot, never within 5 mV at tt and ff_cold because of a static error of 5.4 and 8.4 mV; ramp bench from a supply ramp: 1 LSB at ff_cold and 0 LSB at ss_hot (met); ss_cold had not finished when this was written
+     - startup bench: common-mode error at the 16th amplify phase 5.4 mV at tt, 0.5 mV at ss_cold, 4.6 mV at ss_hot, 8.4 mV at ff_cold (limit 20 mV); within 5 mV from phase 12 at ss_cold and ss_hot, never within 5 mV at tt and ff_cold because of a static error of 5.4 and 8.4 mV; ramp bench from a supply ramp: 1 LSB at ff_cold and 0 LSB at ss_hot (met); the ss_cold run was stopped unfinished after 100 minutes
    * - DR-08
      - The OTA offset reaches the residue multiplied by 1/beta and was not budgeted.
      - serious

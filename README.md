@@ -33,7 +33,7 @@ now bounds the step at 2 ns to keep CI within its time limit (see the design not
 | row | limit | worst figure | status | run |
 |---|---|---|---|---|
 | ramp_typical: 64-point ramp, worst code error | at most 1 LSB | 0 LSB | met | ramp, tt, schematic |
-| ramp: the same at every corner | at most 1 LSB | 1 LSB | met at tt, ss_hot and ff_cold; ss_cold still running when this was written | ramp, ff_cold (code 2 read as 1), schematic |
+| ramp: the same at every corner | at most 1 LSB | 1 LSB | met at tt, ss_hot and ff_cold; the ss_cold run was stopped unfinished by its own 100-minute limit | ramp, ff_cold (code 2 read as 1), schematic |
 | power while converting, bench reference excluded | at most 2 mW | 1.08 mW | met | ramp, tt, schematic |
 | model_agreement | at most 1 LSB | not built | pending | the real-number model does not exist yet |
 | mdac_gain: closed-loop residue gain | 7.92 to 8.08 | 7.865 | unmet | mdac, ss_hot, schematic |
