@@ -54,7 +54,7 @@ The findings, their severity and their coverage are listed in the following tabl
      - Mid-rail switches barely conduct at ss_cold.
      - serious
      - Transmission gates of nfet_01v8_lvt and pfet_01v8_lvt for every mid-rail level.
-     - ramp bench at the ss_cold run was stopped unfinished after 100 minutes; the ramp held 1 LSB at ff_cold and 0 LSB at ss_hot, and the sine through the whole converter held 1 LSB at ss_hot and ff_cold; the switch-resistance and tracking benches are not built (pending: tracking_bench)
+     - ramp bench: the run at ss_cold was stopped unfinished after 100 minutes; the ramp held 1 LSB at ff_cold and 0 LSB at ss_hot, and the sine through the whole converter held 1 LSB at ss_hot and ff_cold; the switch-resistance and tracking benches are not built (pending: tracking_bench)
    * - DR-07
      - The common-mode feedback is not settled when the ramp starts converting.
      - serious
