@@ -62,7 +62,8 @@ The project's own rows, from the plan's review, are listed below in the same way
 | logic_in_ngspice: RTL in d_cosim, code errors | 0 | 0 | met | cosim, every corner, schematic |
 | near-Nyquist sine, 16 samples (make sine, outside CI) | at most 1 LSB | 1 LSB | met at ss_hot and ff_cold | sine, ss_hot and ff_cold, schematic |
 
-The verdict of the whole sign-off is SIGNOFF OPEN: every failing item stands in `signoff/pending`.
+Every item that these runs saw fail stands in `signoff/pending`, so the whole sign-off should end in
+SIGNOFF OPEN. A whole run had not been made when this was written.
 
 ## Set-up and use
 
