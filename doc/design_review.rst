@@ -29,7 +29,7 @@ The findings, their severity and their coverage are listed in the following tabl
      - Kickback of direct fine comparators moves the residue at the strobe: with 31 gates on 0.5 pF lines, code 138 reads 136.
      - serious
      - Every comparator samples its input on 45 fF and compares against the taps after sampling, so no gate charge reaches the residue at the strobe.
-     - taps bench (both flashes on the real ladder): no wrong decision at tt and ss_cold; overlap bench (MDAC into the 31 fine comparators and the real ladder): fails with 2 LSB at tt, see DR case 1 below; ramp bench: 0 LSB at tt and ss_hot, 1 LSB at ff_cold (met); the ss_cold run was stopped unfinished after 100 minutes
+     - taps bench (both flashes on the real ladder): no wrong decision at every corner; overlap bench (MDAC into the 31 fine comparators and the real ladder): fails with 2 LSB at tt, see case 1 below; ramp bench: 0 LSB at tt and ss_hot, 1 LSB at ff_cold (met); the ss_cold run was stopped unfinished after 100 minutes
    * - DR-02
      - Cf was never reset, so each residue carried 96 % of the previous one.
      - serious
@@ -39,7 +39,7 @@ The findings, their severity and their coverage are listed in the following tabl
      - A 10 fF coarse sampler cannot meet its offset line.
      - serious
      - One comparator cell for both flashes with 45 fF per side and an 8 um2 pair.
-     - comparator bench, 30 fixed-seed mismatch samples: sigma 4.1 mV at tt (limit 5); the model ramp with coarse thresholds moved by 4 sigma is not built (pending: model)
+     - comparator bench, 30 fixed-seed mismatch samples: sigma 4.06 to 4.25 mV over the corners (limit 5); the model ramp with coarse thresholds moved by 4 sigma is not built (pending: model)
    * - DR-04
      - Nothing delayed the DAC until the coarse decision.
      - minor
@@ -74,7 +74,7 @@ The findings, their severity and their coverage are listed in the following tabl
      - Outer thresholds of a dual-pair comparator compare one-sided at the cold corners.
      - serious
      - With the sampler front end every comparator sees a difference near zero at its threshold.
-     - comparator bench at thresholds j = 1, 8, 16, 24, 31: nominal offsets within 2 mV at every corner; 30-sample sigma at j = 1 and 31 of 3.4 and 2.5 mV at tt
+     - comparator bench at thresholds j = 1, 8, 16, 24, 31: nominal offsets within 2 mV at every corner; 30-sample sigma at j = 1 and 31 of at most 3.53 and 2.56 mV over the corners
    * - DR-11
      - The ladder's noise line was about four times too low.
      - minor
