@@ -79,6 +79,7 @@ def ramp(env):
     levels = [inputs[0]] * bench.SETTLE + inputs
     stop = bench.edge(len(levels) + 1)
     text, _ = deck(env, levels, stop, bench.edge(bench.SETTLE))
+    bench.link_logic(env["DIR"])
     log, cpu = bench.run_ngspice(env, text, "ramp")
     folder = Path(env["DIR"])
     measured = read_codes(folder, range(bench.SETTLE, len(levels)))
@@ -95,6 +96,7 @@ def sine(env):
     sine_start = bench.edge(bench.SETTLE - 1) + bench.INPUT_MOVE
     stop = bench.edge(bench.SETTLE + SINE_SIZE + 1)
     text, frequency = deck(env, levels, stop, bench.edge(bench.SETTLE), sine_start)
+    bench.link_logic(env["DIR"])
     log, cpu = bench.run_ngspice(env, text, "sine")
     folder = Path(env["DIR"])
     conversions = range(bench.SETTLE, bench.SETTLE + SINE_SIZE)

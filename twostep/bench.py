@@ -107,7 +107,6 @@ def run_ngspice(env, text, name):
     """Run a deck in the bench's folder. Returns the log and the CPU seconds; any failure raises."""
     folder = Path(env["DIR"])
     (folder / f"{name}.sp").write_text(text)
-    link_logic(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
