@@ -5,6 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
+JOBS    ?= $(shell nproc)
 BENCH   ?= ramp
 VVP     := build/cosim/correction.vvp
 
@@ -44,7 +45,7 @@ pytest:
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  signoff run -j $(JOBS) $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
 	  case "$$verdict" in *"SIGNOFF PASS"*|*"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; exit $$status

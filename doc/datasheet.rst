@@ -147,7 +147,7 @@ codes 2, 6, ..., 254, converts to its ideal code.
 .. image:: ramp_tt.png
 
 The results of every row, with the run that made each, are listed in the table of the README. The power
-is 1.08 mW at tt (ramp bench, tt, schematic), of which the OTA with its bias and CMFB takes about
+is 1.077 mW at tt (ramp bench, tt, schematic), of which the OTA with its bias and CMFB takes about
 0.95 mW. The figures that the specification requires and this first cut misses are the residue settling
 (3.42 % at ss_hot against 0.25 %) and, from the same cause, the residue gain at ss_hot (7.865 against 7.92
 to 8.08). Both come from the fine flash, which loads each residue line with 2.2 to 2.3 pF rather than the

@@ -92,12 +92,14 @@ The following failures were met on the comparator, the ladder and the flashes.
      - The sampler connection charge recovers slowly through the 6.4 kohm ladder.
      - None yet. The error is about 0.13 LSB at the input. Closing it needs about three times the
        decoupling area, a lower ladder resistance, or smaller reference switches.
-   * - Two fine comparators decided wrong for a residue of -490 mV in the overlap bench at tt (open).
-     - Not found yet. The residue was within 6 mV of its ideal value at the fine sampling instant. A run
-       with comparator 1's nodes saved showed its plates 15.5 mV apart in the right direction before the
-       strobe, and the StrongARM still resolved the other way. The same comparator resolved correctly with
-       9.2 mV in a later conversion, whose clkf edge came about 0.6 ns later.
-     - None yet. The overlap row stands in the pending list.
+   * - Two fine comparators decided wrong for a residue of -490 mV in the overlap bench at tt.
+     - Numerical, not the circuit. The overlap bench ran at ngspice's default reltol of 1e-3, at which
+       the floating sampler plates drift (as in the comparator bench before). Comparator 1's plates stood
+       15.5 mV the right way before the strobe and it resolved the other way; with a 2 ns step bound the
+       wrong decisions moved to ss_hot and ss_cold, and at ss_hot comparator 2 resolved wrong with 14 mV at
+       its plates in one conversion and right with 22 mV in the next, on the same residue.
+     - The overlap bench holds reltol at 1e-4, as the comparator and taps benches do. Every case is then
+       corrected at every corner it ran at (see the run times).
 
 1.3 Clock generator and logic
 -----------------------------
@@ -153,6 +155,13 @@ The following failures were in the benches and the simulation set-up.
        leakage into volts, and the outputs railed at 27 C.
      - The DC network is 1 Gohm to vcmi and 10 Gohm of feedback, a DC gain of 10; the residue now sits
        at zero at both temperatures.
+   * - The near-Nyquist sine read 2 LSB off at ss_cold (open).
+     - Not settled. The errors follow the sign of the input's slope: +2 and -2 LSB at -30 and +30 mV on
+       opposite slopes, and the same pattern within 1 LSB at tt. That fits about 1.3 ns between the phi1e
+       crossing at half the supply, where the bench reads the input, and the instant at which the
+       converter samples it: either a fixed aperture delay, which is no error, or slow tracking.
+     - None yet. The tracking bench of the plan, which would tell the two apart, is not built; the sine
+       stands in the pending list.
    * - The ramp deck could not find flash_coarse.
      - A command bench reads its parents through ngspice, which does not follow signoff's inlining.
      - adc_core.spice includes its parent files itself.
@@ -161,6 +170,19 @@ The following failures were in the benches and the simulation set-up.
        iteration, and the 1 ns step bound gives about 300 timepoints a cycle with 4 to 5 iterations each.
      - The ramp uses KLU, which halves the analysis time. It is still slower than the plan's 15 minutes,
        see the run times below.
+   * - The first CI run did not finish within its 120 minutes.
+     - The correction logic and its bridges are XSPICE devices, and with any XSPICE device in the circuit
+       ngspice lowers the time-step tolerance trtol from 7 to 1 for the whole circuit. Each cycle then took
+       about 640 timepoints, 480 of them within 15 ns of the two clock edges.
+     - The ramp deck sets trtol to 3 (``set xtrtol=3``), which needs 0.68 times the Newton iterations, and
+       runs as two halves side by side, each from its own power-up, on one thread each.
+   * - With trtol at 7, and with device bypass, the ramp read codes up to 6 LSB off at tt, ss_cold and
+       ss_hot.
+     - Numerical error of the transient, not the circuit: on eight ramp points at tt (codes 2 to 134),
+       trtol 7 moved codes 58 and 90 by 2 and 3 LSB, bypass moved codes 2 and 38 by 1 LSB, and trtol 3, 2
+       and 1 with 1 and 2 ns step bounds, and trtol 7 with reltol 1e-4, all read every code right.
+     - The ramp keeps trtol 3 without bypass. The overlap bench, whose comparators decide on the same
+       floating plates, holds reltol at 1e-4 as the comparator and taps benches do.
 
 2. Run times
 ============
@@ -179,21 +201,21 @@ figures are higher than on an idle machine. Mismatch benches give the total of t
      - ss_cold
      - ss_hot
      - ff_cold
-   * - ramp
-     - 4403
-     - over 5950, stopped unfinished
-     - 4117
-     - 5178
+   * - ramp, two halves side by side
+     - 3455
+     - 5535
+     - 3282
+     - 5302
    * - sine (outside CI)
-     - not run
-     - not run
-     - 1553
-     - 2088
+     - 1051
+     - 1531
+     - 1009
+     - 1537
    * - overlap
-     - 408
-     - 363
-     - 447
-     - 829
+     - 979
+     - 841
+     - 1076
+     - 1034
    * - mdac
      - 268
      - 285
@@ -240,12 +262,17 @@ figures are higher than on an idle machine. Mismatch benches give the total of t
      - not in a row
      - not in a row
 
-The transistor ramp misses the plan's 15 minutes on one thread at the slowest corner by more than four
-times. The netlist holds about 2,560 transistors against the 1,800 of the plan, three quarters of them in
-the 46 comparators, and each Newton iteration costs about 12 ms. The 1 ns step bound gives about 300
-timepoints a cycle with 4 to 5 iterations each. In a 1.6 us trial a step bound of 2 ns cut the analysis
-time by 17 % and one of 4 ns by 26 %. With the 1 ns bound the ramp at ss_cold was stopped unfinished after 99 CPU
-minutes, which with the planted fault's reruns leaves too little of CI's 120-minute limit. The ramp bench
-therefore bounds the step at 2 ns. The ramp figures recorded in this document and the README were made with
-the 1 ns bound, and the CI run of the same netlists with the 2 ns bound gives the figures of record. The
-whole sign-off in CI takes well over its 30-minute aim, with the ramps as the critical path.
+The ramp and overlap figures come from the runs made with the benches as committed (ramp: trtol 3, two
+halves side by side; overlap: reltol 1e-4), ten to eleven simulations at once on eight cores. The ramp's
+cpu_s is the sum of both halves. The sine runs in one deck at trtol 3.
+
+The transistor ramp misses the plan's 15 minutes on one thread at the slowest corner: it takes 55 to 92
+CPU minutes a corner, so each half runs 28 to 46 minutes. The netlist holds about 2,560 transistors (13,785
+equations) against the 1,800 of the plan, three quarters of them in the 46 comparators, and each Newton
+iteration costs about 18 ms. With the time-step tolerance at 3, a half takes about 20,000 timepoints at
+tt and 23,000 at ff_cold, with 4.8 and 6.6 iterations each. The first CI run, with trtol forced to 1 by the
+XSPICE devices, did not finish within its 120 minutes. With the benches as committed the whole sign-off
+holds about 500 CPU minutes (the ramps 293, the overlap bench 65, the planted fault's four mdac reruns 24), so it is
+expected to take about an hour on eight cores, twice CI's 30-minute aim, with the ramps at ss_cold and
+ff_cold as the critical path. On fewer cores it takes longer in proportion. Closing the gap needs fewer
+devices in the comparators, whose 41 devices each make three quarters of the netlist.

@@ -29,7 +29,7 @@ The findings, their severity and their coverage are listed in the following tabl
      - Kickback of direct fine comparators moves the residue at the strobe: with 31 gates on 0.5 pF lines, code 138 reads 136.
      - serious
      - Every comparator samples its input on 45 fF and compares against the taps after sampling, so no gate charge reaches the residue at the strobe.
-     - taps bench (both flashes on the real ladder): no wrong decision at every corner; overlap bench (MDAC into the 31 fine comparators and the real ladder): fails with 2 LSB at tt, see case 1 below; ramp bench: 0 LSB at tt and ss_hot, 1 LSB at ff_cold (met); the ss_cold run was stopped unfinished after 100 minutes
+     - taps bench (both flashes on the real ladder): no wrong decision at every corner; overlap bench (MDAC into the 31 fine comparators and the real ladder): 0 LSB at every corner, see case 1 below; ramp bench: 0 LSB at tt, ss_cold and ss_hot, 1 LSB at ff_cold (met)
    * - DR-02
      - Cf was never reset, so each residue carried 96 % of the previous one.
      - serious
@@ -54,7 +54,7 @@ The findings, their severity and their coverage are listed in the following tabl
      - Mid-rail switches barely conduct at ss_cold.
      - serious
      - Transmission gates of nfet_01v8_lvt and pfet_01v8_lvt for every mid-rail level.
-     - ramp bench: the run at ss_cold was stopped unfinished after 100 minutes; the ramp held 1 LSB at ff_cold and 0 LSB at ss_hot, and the sine through the whole converter held 1 LSB at ss_hot and ff_cold; the switch-resistance and tracking benches are not built (pending: tracking_bench)
+     - ramp bench: 0 LSB at tt, ss_cold and ss_hot and 1 LSB at ff_cold (met), and the sine through the whole converter held 1 LSB at tt, ss_hot and ff_cold and missed with 2 LSB at ss_cold; the switch-resistance and tracking benches are not built (pending: tracking_bench)
    * - DR-07
      - The common-mode feedback is not settled when the ramp starts converting.
      - serious
@@ -84,7 +84,7 @@ The findings, their severity and their coverage are listed in the following tabl
      - The CI target of 45 minutes exceeded the specification's 30.
      - minor
      - Ramp within 15 minutes at the slowest corner, CI within 30 minutes.
-     - The ramp takes about 69 CPU minutes at ss_hot, more than four times the plan's 15 minutes, because the netlist has about 2,560 transistors rather than 1,800 and each timepoint needs 4 to 5 Newton iterations. CI therefore takes well over 30 minutes; the run times are in the design notes.
+     - The ramp takes 55 to 92 CPU minutes a corner, run as two halves side by side (28 to 46 minutes each), against the plan's 15 minutes, because the netlist has about 2,560 transistors rather than 1,800 and each timepoint needs 4.8 to 6.6 Newton iterations. The whole sign-off holds about 500 CPU minutes, about an hour on eight cores, against CI's 30-minute aim (unmet, listed as ramp_run_time); the run times are in the design notes.
 
 2. Second review
 ================
@@ -103,11 +103,11 @@ Each was checked by the shortest run that shows it.
    * - 1
      - No transistor run used the range overlap, so a clipping residue path could pass every row.
      - Overlap bench: the MDAC with the fine flash, its thermometer forced one segment low and high for inputs 29 mV past coarse thresholds 1, 8 and 15 (project row overlap_absorbed, at most 1 LSB).
-     - The case held: 2 LSB at tt. The residue is right (within 6 mV), but fine comparators 1 and 2 fire for -490 mV. Still open and listed.
+     - The case did not hold: every forced case was corrected, 0 LSB at every corner (overlap bench, each corner, schematic). A first run had shown 2 LSB at tt; that was numerical drift of the floating sampler plates at ngspice's default reltol, and the bench now holds reltol at 1e-4 as the comparator bench does (design notes, section 1.2).
    * - 2
      - Transistors never saw a large change between samples or a moving input.
-     - Sine bench: 16 samples of a -1 dBFS sine at 2.19 MHz through the whole converter, each code held to 1 LSB of the input at its measured sampling instant (project row sine_nyquist).
-     - The case did not show: 1 LSB at ss_hot and ff_cold, met (make sine, outside CI because it takes 25 to 35 CPU minutes a corner); tt and ss_cold not run yet. The tracking bench of plan section 1 is not built (listed).
+     - Sine bench: 16 samples of a -1 dBFS sine at 2.19 MHz through the whole converter, each code held to 1 LSB of the input at its measured sampling instant (make sine; it has no row in the configuration, and the pending key sine_nyquist holds its result).
+     - The case held in part: 1 LSB at tt, ss_hot and ff_cold, but 2 LSB at ss_cold (make sine, outside CI because it takes 17 to 26 CPU minutes a corner). The errors follow the sign of the input's slope, as from about 1.3 ns between the bench's reading instant and the converter's sampling instant; whether that is aperture delay or slow tracking needs the tracking bench of plan section 1, which is not built. Still open and listed.
    * - 3
      - The common-mode loop loses most of its load in phi1, where its stability was never checked.
      - The loop bench measures the common-mode margin in both phases and reports the lower.

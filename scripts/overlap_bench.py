@@ -63,7 +63,9 @@ xfine resp resn {taps} vcm phi2 phi2e phi1 clkf
 + {fine}
 + vdda 0 vddd 0 flash_fine
 
-.options klu
+* The fine comparators decide on floating sampler plates, which drift at ngspice's default reltol, so
+* the bench holds reltol at 1e-4 as the comparator bench does.
+.options klu reltol=1e-4
 .tran 1n {stop:.6e}
 .control
 save {' '.join(f'v(f{j})' for j in range(31))} v(resp) v(resn)

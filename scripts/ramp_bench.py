@@ -23,6 +23,8 @@ READ_AT   = 150e-9        # code read this long after the rising edge that regis
 SINE_BINS = 7             # cycles in the record
 SINE_SIZE = 16            # samples in the record
 SINE_DBFS = -1.0
+TRTOL     = 3             # time-step tolerance with the logic in the circuit; see the deck
+PARTS     = 2             # the ramp runs as this many equal parts side by side
 
 
 def sine_amplitude():
@@ -48,12 +50,16 @@ xadc vinp vinn vrefp vrefn vcm ibias clk
 
 {bench.logic_lines()}
 
-* KLU factors this netlist about three times faster than the default solver. The step is bounded at 2 ns,
-* not 1 ns, so that the slowest corner stays within the CI time limit.
+* KLU factors this netlist about three times faster than the default solver. In trials, step bounds of
+* 1, 4 and 6 ns took about as long as 2 ns.
 .options klu
 .tran 2n {stop:.6e}
 .control
 save {' '.join(f'v(code{bit})' for bit in range(8))} v(xadc.phi1e) v(inp_sine) v(inn_sine) i(vdda) i(vddd) v(vdda_in) v(vddd_in)
+* The bridges and the logic are XSPICE 'A' devices, for which ngspice lowers the time-step tolerance
+* trtol from 7 to 1 for the whole circuit. In trials on eight ramp points at tt, 1 took 1.5 times the
+* Newton iterations of 3 and gave the same codes, while 7 moved codes by 2 and 3 LSB.
+set xtrtol={TRTOL}
 run
 rusage all
 let supply_power = -(v(vdda_in)*i(vdda) + v(vddd_in)*i(vddd))
@@ -62,6 +68,18 @@ wrdata codes.txt {' '.join(f'v(code{bit})' for bit in range(8))}
 wrdata phases.txt v(xadc.phi1e) v(inp_sine) v(inn_sine)
 .endc
 """, frequency
+
+
+def check_trtol(log, where):
+    """Make sure that ngspice kept the time-step tolerance that the deck sets."""
+    if f"Override trtol to {TRTOL}" not in log:
+        raise MeasurementError(f"ngspice did not report trtol {TRTOL} for the XSPICE devices; see {where}")
+
+
+def run(env, text, name):
+    log, cpu = bench.run_ngspice(env, text, name)
+    check_trtol(log, f"{name}.log")
+    return log, cpu
 
 
 def read_codes(folder, conversions):
@@ -74,20 +92,39 @@ def read_codes(folder, conversions):
 
 
 def ramp(env):
+    """The ramp in PARTS runs side by side, each from its own power-up, one thread and one folder each."""
     codes = ramp_codes()
     inputs = [code_centre(code) for code in codes]
-    levels = [inputs[0]] * bench.SETTLE + inputs
-    stop = bench.edge(len(levels) + 1)
-    text, _ = deck(env, levels, stop, bench.edge(bench.SETTLE))
-    bench.link_logic(env["DIR"])
-    log, cpu = bench.run_ngspice(env, text, "ramp")
-    folder = Path(env["DIR"])
-    measured = read_codes(folder, range(bench.SETTLE, len(levels)))
+    size = len(inputs) // PARTS
+    chunks = [inputs[part * size:(part + 1) * size] for part in range(PARTS)]
+    before = bench.children_cpu()
+    jobs = []
+    for part, chunk in enumerate(chunks, 1):
+        folder = Path(env["DIR"]) / f"part{part}"
+        folder.mkdir(exist_ok=True)
+        levels = [chunk[0]] * bench.SETTLE + chunk
+        stop = bench.edge(len(levels) + 1)
+        text, _ = deck(env, levels, stop, bench.edge(bench.SETTLE))
+        bench.link_logic(folder)
+        jobs.append((folder, bench.start_ngspice(folder, text, "ramp")))
+    measured, powers = [], []
+    try:
+        for (folder, process), chunk in zip(jobs, chunks):
+            log = bench.finish_ngspice(folder, "ramp", process)
+            check_trtol(log, f"{folder.name}/ramp.log")
+            measured += read_codes(folder, range(bench.SETTLE, bench.SETTLE + len(chunk)))
+            powers.append(bench.printed(log, "power_w"))
+    finally:
+        for _, process in jobs:
+            if process.poll() is None:
+                process.kill()
+    cpu = bench.children_cpu() - before
     worst, index = worst_error(codes, measured)
-    write_table(folder / "ramp_codes.csv", inputs, codes, measured)
+    write_table(Path(env["DIR"]) / "ramp_codes.csv", inputs, codes, measured)
     print(f"worst point: input {inputs[index] * 1e3:.2f} mV, expected {codes[index]}, got {measured[index]}")
     print(f"max_error_lsb = {worst}")
-    print(f"power_mw = {bench.printed(log, 'power_w') * 1e3:.4f}")
+    # equal parts over equal windows, so the mean of the parts is the mean over every conversion
+    print(f"power_mw = {sum(powers) / len(powers) * 1e3:.4f}")
     print(f"cpu_s = {cpu:.1f}")
 
 
@@ -97,7 +134,7 @@ def sine(env):
     stop = bench.edge(bench.SETTLE + SINE_SIZE + 1)
     text, frequency = deck(env, levels, stop, bench.edge(bench.SETTLE), sine_start)
     bench.link_logic(env["DIR"])
-    log, cpu = bench.run_ngspice(env, text, "sine")
+    log, cpu = run(env, text, "sine")
     folder = Path(env["DIR"])
     conversions = range(bench.SETTLE, bench.SETTLE + SINE_SIZE)
     phases = read_wrdata(folder / "phases.txt", ["phi1e", "vinp", "vinn"])

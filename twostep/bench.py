@@ -103,21 +103,37 @@ rinn  inn_in vinn {SOURCE_OHMS}
 """
 
 
-def run_ngspice(env, text, name):
-    """Run a deck in the bench's folder. Returns the log and the CPU seconds; any failure raises."""
-    folder = Path(env["DIR"])
+def start_ngspice(folder, text, name):
+    """Write a deck into its own folder and start ngspice on it in the background."""
+    folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log_text = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {done.returncode}; see {name}.log")
+        return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish_ngspice(folder, name, process):
+    """Wait for a run that start_ngspice began. Returns its log; any failure raises."""
+    code = process.wait()
+    log_text = (Path(folder) / f"{name}.log").read_text(errors="replace")
+    if code != 0:
+        raise MeasurementError(f"ngspice exited with {code}; see {folder}/{name}.log")
     for line in log_text.splitlines():
         if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line or "Timestep too small" in line:
-            raise MeasurementError(f"ngspice reported '{line.strip()}'; see {name}.log")
-    return log_text, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+            raise MeasurementError(f"ngspice reported '{line.strip()}'; see {folder}/{name}.log")
+    return log_text
+
+
+def children_cpu():
+    """CPU seconds of the finished child processes so far."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def run_ngspice(env, text, name):
+    """Run a deck in the bench's folder. Returns the log and the CPU seconds; any failure raises."""
+    before = children_cpu()
+    log_text = finish_ngspice(env["DIR"], name, start_ngspice(env["DIR"], text, name))
+    return log_text, children_cpu() - before
 
 
 def printed(log_text, name):

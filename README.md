@@ -27,14 +27,14 @@ The table gives the worst figure of each row over the four corners (tt; ss_cold 
 -40 C and 85 C; ff_cold at 1.98 V, -40 C). Every figure comes from the schematic (SPICE netlists with
 junction areas and estimated wire loads), since no block is drawn yet. Each was printed by
 `signoff sim signoff/adc.toml BENCH --corner CORNER` on the netlists of this commit, and the run names the
-bench and the corner of the worst figure. The ramp figures were made with a 1 ns step bound; the ramp bench
-now bounds the step at 2 ns to keep CI within its time limit (see the design notes).
+bench and the corner of the worst figure. The ramp, overlap and sine figures come from the benches as
+committed (see the design notes for their simulator settings).
 
 | row | limit | worst figure | status | run |
 |---|---|---|---|---|
 | ramp_typical: 64-point ramp, worst code error | at most 1 LSB | 0 LSB | met | ramp, tt, schematic |
-| ramp: the same at every corner | at most 1 LSB | 1 LSB | met at tt, ss_hot and ff_cold; the ss_cold run was stopped unfinished by its own 100-minute limit | ramp, ff_cold (code 2 read as 1), schematic |
-| power while converting, bench reference excluded | at most 2 mW | 1.08 mW | met | ramp, tt, schematic |
+| ramp: the same at every corner | at most 1 LSB | 1 LSB | met (0 LSB at tt, ss_cold and ss_hot) | ramp, ff_cold (code 2 read as 1), schematic |
+| power while converting, bench reference excluded | at most 2 mW | 1.077 mW | met | ramp, tt, schematic |
 | model_agreement | at most 1 LSB | not built | pending | the real-number model does not exist yet |
 | mdac_gain: closed-loop residue gain | 7.92 to 8.08 | 7.865 | unmet | mdac, ss_hot, schematic |
 | mdac_settling: error 90 ns into the amplify phase | at most 0.25 % | 3.42 % | unmet | mdac, ss_hot, schematic |
@@ -51,7 +51,7 @@ The project's own rows, from the plan's review, are listed below in the same way
 | row | limit | worst figure | status | run |
 |---|---|---|---|---|
 | residue_accuracy: residue error in fine steps | at most 0.5 | 0.18 | met | mdac, ss_hot, schematic |
-| overlap_absorbed: coarse decision one segment off | at most 1 LSB | 2 LSB | unmet | overlap, tt, schematic |
+| overlap_absorbed: coarse decision one segment off | at most 1 LSB | 0 LSB | met | overlap, every corner, schematic |
 | ota_phase_margin_design | at least 70 deg at the slow corners | 87.6 deg | met | loop, ss_hot, schematic |
 | ota_offset_sigma: OTA input, 30 samples | at most 2 mV | 1.72 mV | met | ota_offset, tt, schematic |
 | comparator offset sigma at j = 1 and j = 31 | at most 5 mV | 3.53 mV (j = 1) | met | comparator, ff_cold, schematic |
@@ -60,10 +60,10 @@ The project's own rows, from the plan's review, are listed below in the same way
 | coarse and fine decisions with the real ladder | 0 wrong | 0 | met | taps, every corner, schematic |
 | clock rules: phi1e lead, non-overlap, clkc, clkf, tracking | 0.3, 0.5, 2.5, 5, 95 ns | 0.39, 0.73, 2.77, 5.60, 98.3 ns | met | clocks, ff_cold (ss_cold for tracking), schematic |
 | logic_in_ngspice: RTL in d_cosim, code errors | 0 | 0 | met | cosim, every corner, schematic |
-| near-Nyquist sine, 16 samples (make sine, outside CI) | at most 1 LSB | 1 LSB | met at ss_hot and ff_cold | sine, ss_hot and ff_cold, schematic |
+| near-Nyquist sine, 16 samples (make sine, outside CI) | at most 1 LSB | 2 LSB | unmet at ss_cold, met at tt, ss_hot and ff_cold | sine, ss_cold, schematic |
 
 Every item that these runs saw fail stands in `signoff/pending`, so the whole sign-off should end in
-SIGNOFF OPEN. A whole run had not been made when this was written.
+SIGNOFF OPEN. The figures above come from the single-bench runs, not from a whole sign-off run.
 
 ## Set-up and use
 
@@ -90,9 +90,9 @@ Both build the Icarus image of the logic first. `make sim BENCH=mdac CORNER=ss_c
 one corner, and `make sine CORNER=ss_hot` runs the near-Nyquist sine through the whole converter, which is
 kept out of CI for its run time. `make plots` redraws the datasheet's ramp plot from the last `make ramp`
 (it needs matplotlib). `.ci/run` installs the Python packages of `requirements.txt` and runs `make test`.
-The whole sign-off is expected to take about 90 minutes on eight cores, far over the 30 minutes aimed at,
-because the transistor ramp alone needs 70 to 100 CPU minutes a corner. That estimate comes from the
-single-corner runs; no whole run had been timed when this was written.
+The whole sign-off holds about 500 CPU minutes and is expected to take about an hour on eight cores, twice
+the 30 minutes aimed at, because the transistor ramp needs 55 to 92 CPU minutes a corner; it runs as two
+halves side by side. That estimate comes from the single-bench runs (design notes, section 2).
 
 ## Layout of the repository
 
