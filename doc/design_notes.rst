@@ -176,6 +176,12 @@ The following failures were in the benches and the simulation set-up.
        about 640 timepoints, 480 of them within 15 ns of the two clock edges.
      - The ramp deck sets trtol to 3 (``set xtrtol=3``), which needs 0.68 times the Newton iterations, and
        runs as two halves side by side, each from its own power-up, on one thread each.
+   * - The first whole run of .ci/run on a fresh clone ended in SIGNOFF FAIL after 72 minutes.
+     - Six rows on the clocks and cosim benches erred: their decks never use vdd, because the clock
+       generator and the logic run from vddd alone, and signoff wants such a row to say so in its reason.
+       Every other item passed or stood in the pending list, and the planted fault was caught.
+     - Each of the six rows gives that reason. A sign-off of the spec group on a copy with only the clocks
+       and cosim benches then passed all six rows at every corner.
    * - With trtol at 7, and with device bypass, the ramp read codes up to 6 LSB off at tt, ss_cold and
        ss_hot.
      - Numerical error of the transient, not the circuit: on eight ramp points at tt (codes 2 to 134),
@@ -272,7 +278,8 @@ equations) against the 1,800 of the plan, three quarters of them in the 46 compa
 iteration costs about 18 ms. With the time-step tolerance at 3, a half takes about 20,000 timepoints at
 tt and 23,000 at ff_cold, with 4.8 and 6.6 iterations each. The first CI run, with trtol forced to 1 by the
 XSPICE devices, did not finish within its 120 minutes. With the benches as committed the whole sign-off
-holds about 500 CPU minutes (the ramps 293, the overlap bench 65, the planted fault's four mdac reruns 24), so it is
-expected to take about an hour on eight cores, twice CI's 30-minute aim, with the ramps at ss_cold and
-ff_cold as the critical path. On fewer cores it takes longer in proportion. Closing the gap needs fewer
+holds about 500 CPU minutes (the ramps 293, the overlap bench 65, the planted fault's four mdac reruns 24).
+A whole .ci/run on a fresh clone with an empty HOME took 72 minutes on the eight cores of this machine,
+more than twice CI's 30-minute aim, with the ramps at ss_cold and ff_cold as the critical path; that run
+ended on the six reason-less rows above, which were mended after it. On fewer cores it takes longer in proportion. Closing the gap needs fewer
 devices in the comparators, whose 41 devices each make three quarters of the netlist.

@@ -62,8 +62,9 @@ The project's own rows, from the plan's review, are listed below in the same way
 | logic_in_ngspice: RTL in d_cosim, code errors | 0 | 0 | met | cosim, every corner, schematic |
 | near-Nyquist sine, 16 samples (make sine, outside CI) | at most 1 LSB | 2 LSB | unmet at ss_cold, met at tt, ss_hot and ff_cold | sine, ss_cold, schematic |
 
-Every item that these runs saw fail stands in `signoff/pending`, so the whole sign-off should end in
-SIGNOFF OPEN. The figures above come from the single-bench runs, not from a whole sign-off run.
+Every item that these runs saw fail stands in `signoff/pending`. The figures above come from the
+single-bench runs; a whole sign-off run gave the same ramp, power and overlap figures, and its only other
+failures were six rows that lacked a reason for having no vdd pin, mended since (design notes).
 
 ## Set-up and use
 
@@ -90,9 +91,9 @@ Both build the Icarus image of the logic first. `make sim BENCH=mdac CORNER=ss_c
 one corner, and `make sine CORNER=ss_hot` runs the near-Nyquist sine through the whole converter, which is
 kept out of CI for its run time. `make plots` redraws the datasheet's ramp plot from the last `make ramp`
 (it needs matplotlib). `.ci/run` installs the Python packages of `requirements.txt` and runs `make test`.
-The whole sign-off holds about 500 CPU minutes and is expected to take about an hour on eight cores, twice
-the 30 minutes aimed at, because the transistor ramp needs 55 to 92 CPU minutes a corner; it runs as two
-halves side by side. That estimate comes from the single-bench runs (design notes, section 2).
+The whole sign-off holds about 500 CPU minutes: a whole `.ci/run` on a fresh clone took 72 minutes on eight
+cores, more than twice the 30 minutes aimed at, because the transistor ramp needs 55 to 92 CPU minutes a
+corner; it runs as two halves side by side (design notes, section 2).
 
 ## Layout of the repository
 
