@@ -273,7 +273,7 @@ halves side by side; overlap: reltol 1e-4), ten to eleven simulations at once on
 cpu_s is the sum of both halves. The sine runs in one deck at trtol 3.
 
 The transistor ramp misses the plan's 15 minutes on one thread at the slowest corner: it takes 55 to 92
-CPU minutes a corner, so each half runs 28 to 46 minutes. The netlist holds about 2,560 transistors (13,785
+CPU minutes a corner, so each half runs 27 to 46 minutes. The netlist holds about 2,560 transistors (13,785
 equations) against the 1,800 of the plan, three quarters of them in the 46 comparators, and each Newton
 iteration costs about 18 ms. With the time-step tolerance at 3, a half takes about 20,000 timepoints at
 tt and 23,000 at ff_cold, with 4.8 and 6.6 iterations each. The first CI run, with trtol forced to 1 by the

@@ -84,7 +84,7 @@ The findings, their severity and their coverage are listed in the following tabl
      - The CI target of 45 minutes exceeded the specification's 30.
      - minor
      - Ramp within 15 minutes at the slowest corner, CI within 30 minutes.
-     - The ramp takes 55 to 92 CPU minutes a corner, run as two halves side by side (28 to 46 minutes each), against the plan's 15 minutes, because the netlist has about 2,560 transistors rather than 1,800 and each timepoint needs 4.8 to 6.6 Newton iterations. The whole sign-off holds about 500 CPU minutes; a whole .ci/run took 72 minutes on eight cores, against CI's 30-minute aim (unmet, listed as ramp_run_time); the run times are in the design notes.
+     - The ramp takes 55 to 92 CPU minutes a corner, run as two halves side by side (27 to 46 minutes each), against the plan's 15 minutes, because the netlist has about 2,560 transistors rather than 1,800 and each timepoint needs 4.8 to 6.6 Newton iterations. The whole sign-off holds about 500 CPU minutes; a whole .ci/run took 72 minutes on eight cores, against CI's 30-minute aim (unmet, listed as ramp_run_time); the run times are in the design notes.
 
 2. Second review
 ================

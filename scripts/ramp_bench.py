@@ -95,6 +95,8 @@ def ramp(env):
     """The ramp in PARTS runs side by side, each from its own power-up, one thread and one folder each."""
     codes = ramp_codes()
     inputs = [code_centre(code) for code in codes]
+    if len(inputs) % PARTS:
+        raise MeasurementError(f"{len(inputs)} ramp points do not split into {PARTS} equal parts")
     size = len(inputs) // PARTS
     chunks = [inputs[part * size:(part + 1) * size] for part in range(PARTS)]
     before = bench.children_cpu()
