@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 BENCH   ?= ramp
 VVP     := build/cosim/correction.vvp
 
-.PHONY: all build ramp sim sine test pytest signoff pending plots clean
+.PHONY: all build ramp sim sine test pytest signoff pending plots clean crossings mismatch-ramp
 
 all: build
 
@@ -56,6 +56,28 @@ pending:
 
 clean:
 	rm -rf build spec
+
+# ----------------------------------------------------------------------------
+# Sweeps outside CI, results recorded in the design notes
+# ----------------------------------------------------------------------------
+SWEEPS    := sweeps/sweeps.toml
+CROSSINGS := ff_hot_low ss_cold_fastrc
+SHORTEST  := comparator taps clocks cosim mdac loop startup
+
+# each block's shortest bench once at both crossing corners, without mismatch
+crossings: build
+	mkdir -p build/sweeps
+	printf '%s\n' $(foreach c,$(CROSSINGS),$(foreach b,$(SHORTEST),$(b):$(c))) | \
+	  xargs -P $(JOBS) -I{} sh -c 'b=$${1%%:*}; c=$${1##*:}; \
+	    signoff sim $(SWEEPS) $$b --corner $$c --samples 0 --out build/sweeps/$$b-$$c > build/sweeps/$$b-$$c.log 2>&1; \
+	    echo "$$b at $$c: exit $$?"' _ {}
+	@grep -h "^row " build/sweeps/*-ff_hot_low.log build/sweeps/*-ss_cold_fastrc.log
+
+# the transistor ramp with three fixed mismatch seeds at tt; each sample runs two halves
+mismatch-ramp: build
+	mkdir -p build/sweeps
+	signoff sim $(SWEEPS) ramp_mismatch --corner tt --samples 3 -j 3 --out build/sweeps/ramp_mismatch \
+	  | tee build/sweeps/ramp_mismatch.log
 
 # ----------------------------------------------------------------------------
 # Plots for the datasheet (needs matplotlib)
