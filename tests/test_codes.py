@@ -5,9 +5,8 @@
 import pytest
 
 from twostep.codes import (LSB, MeasurementError, bits_to_code, code_centre, code_errors, corrected_code, ideal_code,
-                           ramp_codes,
-                           worst_error)
-from twostep.waves import read_wrdata, value_at
+                           ideal_coarse, ones_count, ramp_codes, worst_error)
+from twostep.waves import falling_crossings, first_between, read_wrdata, rising_crossings, time_average, value_at
 
 
 # ----------------------------------------------------------------------------
@@ -19,8 +18,41 @@ def test_lsb_is_one_volt_over_256():
 
 def test_ramp_visits_code_centres():
     codes = ramp_codes()
-    assert codes[:3] == [2, 6, 10] and codes[-1] == 254 and len(codes) == 64
+    assert len(codes) == 64 == len(set(codes)) and codes == sorted(codes)
+    assert codes[:5] == [1, 4, 11, 15, 16] and codes[-3:] == [244, 251, 254]
     assert [ideal_code(code_centre(code)) for code in codes] == codes
+
+
+def test_thirty_ramp_points_lie_half_an_lsb_beside_a_coarse_threshold():
+    beside = [code for code in ramp_codes() if min(abs(code_centre(code) - (k - 8) * 0.0625) for k in range(1, 16))
+              == pytest.approx(LSB / 2)]
+    assert len(beside) == 30
+    assert beside[:4] == [15, 16, 31, 32] and beside[-2:] == [239, 240]
+
+
+def test_ramp_spread_that_lands_beside_a_threshold_fails():
+    with pytest.raises(MeasurementError, match="beside a coarse threshold"):
+        ramp_codes(spread=(0, 8))
+
+
+def test_ideal_coarse_count_steps_at_each_threshold():
+    assert ideal_coarse(-0.5) == 0 and ideal_coarse(0.499) == 15
+    assert ideal_coarse(code_centre(127)) == 7 and ideal_coarse(code_centre(128)) == 8
+    assert ideal_coarse(code_centre(15)) == 0 and ideal_coarse(code_centre(16)) == 1
+    assert ideal_coarse(0.0625 * 3 + 1e-6) == 11 and ideal_coarse(0.0625 * 3 - 1e-6) == 10
+    with pytest.raises(MeasurementError):
+        ideal_coarse(float("nan"))
+
+
+def test_ones_count_of_latches():
+    assert ones_count([1.8, 0.0, 1.8, 0.1, 1.7], 1.8, "fine latch") == 3
+    assert ones_count([0.0] * 15, 1.8, "coarse latch") == 0
+    with pytest.raises(MeasurementError, match="fine latch 2 sits at 0.900"):
+        ones_count([1.8, 0.0, 0.9], 1.8, "fine latch")
+    with pytest.raises(MeasurementError, match="no coarse latch"):
+        ones_count([], 1.8, "coarse latch")
+    with pytest.raises(MeasurementError):
+        ones_count([1.8, None], 1.8, "fine latch")
 
 
 def test_ideal_code_of_known_inputs():
@@ -139,6 +171,28 @@ def test_time_outside_the_run_fails(tmp_path):
     times, values = read_wrdata(path, ["a"])["a"]
     with pytest.raises(MeasurementError, match="outside"):
         value_at(times, values, 2e-9)
+
+
+def test_crossings_in_both_directions():
+    times, values = [0, 1, 2, 3, 4], [0.0, 2.0, 0.0, 2.0, 0.0]
+    assert falling_crossings(times, values, 0.5) == pytest.approx([1.75, 3.75])
+    assert rising_crossings(times, values, 0.5) == pytest.approx([0.25, 2.25])
+
+
+def test_first_instant_in_a_window():
+    assert first_between([1.0, 2.0, 3.0], 1.5, 3.5, "edge") == 2.0
+    with pytest.raises(MeasurementError, match="no edge"):
+        first_between([1.0, 2.0], 2.5, 3.0, "edge")
+
+
+def test_time_average_of_a_triangle():
+    times, values = [0.0, 1.0, 2.0], [0.0, 4.0, 0.0]
+    assert time_average(times, values, 0.0, 2.0) == pytest.approx(2.0)
+    assert time_average(times, values, 0.5, 1.0) == pytest.approx(3.0)
+    with pytest.raises(MeasurementError, match="empty"):
+        time_average(times, values, 1.0, 1.0)
+    with pytest.raises(MeasurementError, match="outside"):
+        time_average(times, values, 1.0, 3.0)
 
 
 # ----------------------------------------------------------------------------

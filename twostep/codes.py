@@ -7,11 +7,14 @@ import math
 # ----------------------------------------------------------------------------
 # Converter constants
 # ----------------------------------------------------------------------------
-BITS      = 8
-VR        = 0.5               # vrefp - vrefn (V)
-FULLSCALE = 2 * VR            # differential input span (V)
-LSB       = FULLSCALE / 2**BITS
-MAX_CODE  = 2**BITS - 1
+BITS         = 8
+VR           = 0.5               # vrefp - vrefn (V)
+FULLSCALE    = 2 * VR            # differential input span (V)
+LSB          = FULLSCALE / 2**BITS
+MAX_CODE     = 2**BITS - 1
+COARSE_COUNT = 15                # coarse comparators
+COARSE_STEP  = FULLSCALE / 16    # coarse segment (V)
+RESIDUE_GAIN = 8
 
 
 class MeasurementError(ValueError):
@@ -31,12 +34,26 @@ def code_centre(code, lsb=LSB):
     return (code - 2**(BITS - 1) + 0.5) * lsb
 
 
-def ramp_codes(first=2, step=4, count=64):
-    """The codes whose centres the ramp visits, 2, 6, ..., 254."""
-    codes = [first + step * n for n in range(count)]
-    if codes[-1] >= MAX_CODE:
-        raise MeasurementError(f"the ramp reaches code {codes[-1]}, beyond {MAX_CODE - 1}")
+def ramp_codes(spread=(4, 11), ends=(1, 254)):
+    """The 64 codes whose centres the ramp visits, in rising order.
+
+    Thirty sit beside the coarse thresholds (codes 16k - 1 and 16k, half an LSB from threshold k), where a
+    coarse offset of 2 mV makes the overlap correction act. The others lie at codes 16k + 4 and 16k + 11 of
+    every segment and at both ends of the scale."""
+    beside = [16 * k + side for k in range(1, COARSE_COUNT + 1) for side in (-1, 0)]
+    others = [16 * k + offset for k in range(COARSE_COUNT + 1) for offset in spread] + list(ends)
+    codes = sorted(set(beside + others))
+    if len(codes) != len(beside) + len(others):
+        raise MeasurementError("the spread codes fall on codes beside a coarse threshold")
+    if not all(0 < code < MAX_CODE for code in codes):
+        raise MeasurementError(f"the ramp reaches a code without a centre ({codes[0]} to {codes[-1]})")
     return codes
+
+
+def ideal_coarse(vin, step=COARSE_STEP):
+    """Coarse ones count of an ideal flash: thresholds at (k - 8) x 62.5 mV, k = 1 to 15."""
+    _finite(vin, "input voltage")
+    return min(max(math.floor(vin / step) + COARSE_COUNT // 2 + 1, 0), COARSE_COUNT)
 
 
 def bits_to_code(levels, supply):
@@ -50,6 +67,17 @@ def bits_to_code(levels, supply):
             raise MeasurementError(f"bit {weight} sits at {level:.3f} V, neither 0 nor 1 of a {supply:.2f} V supply")
         code |= (level > supply / 2) << weight
     return code
+
+
+def ones_count(levels, supply, what):
+    """Ones count of latch outputs; a level near mid-supply is garbled."""
+    if not levels:
+        raise MeasurementError(f"no {what} levels given")
+    for index, level in enumerate(levels):
+        _finite(level, f"{what} {index}")
+        if 0.3 * supply < level < 0.7 * supply:
+            raise MeasurementError(f"{what} {index} sits at {level:.3f} V, neither 0 nor 1 of a {supply:.2f} V supply")
+    return sum(level > supply / 2 for level in levels)
 
 
 def code_errors(expected, measured):

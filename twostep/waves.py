@@ -53,9 +53,39 @@ def _is_number(word):
 
 def falling_crossings(times, values, level):
     """Times at which a waveform falls through level, interpolated."""
+    return _crossings(times, values, level, falling=True)
+
+
+def rising_crossings(times, values, level):
+    """Times at which a waveform rises through level, interpolated."""
+    return _crossings(times, values, level, falling=False)
+
+
+def _crossings(times, values, level, falling):
+    sign = 1 if falling else -1
     found = []
     for index in range(1, len(times)):
-        if values[index - 1] >= level > values[index]:
-            share = (values[index - 1] - level) / (values[index - 1] - values[index])
+        before, after = sign * (values[index - 1] - level), sign * (values[index] - level)
+        if before >= 0 > after:
+            share = before / (before - after)
             found.append(times[index - 1] + share * (times[index] - times[index - 1]))
     return found
+
+
+def first_between(instants, start, stop, what):
+    """The first instant within [start, stop); none there is an error."""
+    for when in instants:
+        if start <= when < stop:
+            return when
+    raise MeasurementError(f"no {what} between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+
+
+def time_average(times, values, start, stop):
+    """Mean of a waveform from start to stop, trapezoidal between its samples."""
+    if not stop > start:
+        raise MeasurementError(f"averaging window {start:.4g} to {stop:.4g} s is empty")
+    points = [(start, value_at(times, values, start))]
+    points += [(when, value) for when, value in zip(times, values) if start < when < stop]
+    points.append((stop, value_at(times, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)

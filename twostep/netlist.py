@@ -1,0 +1,82 @@
+# ============================================================================
+# netlist.py   MOSFET instance paths of a SPICE hierarchy
+# ============================================================================
+
+import re
+from pathlib import Path
+
+from twostep.codes import MeasurementError
+
+KIT_PREFIX = "sky130_fd_pr__"
+KIT_MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+
+
+def logical_lines(text):
+    """Lines with continuations joined, comments dropped and case folded, as ngspice reads them."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(" $ ")[0].split(";")[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasurementError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_subcircuits(paths):
+    """{subcircuit: [(instance, subcircuit it instantiates)]} of the files and what they include."""
+    found, seen = {}, set()
+    pending = [Path(path) for path in paths]
+    while pending:
+        path = pending.pop(0).resolve()
+        if path in seen:
+            continue
+        seen.add(path)
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+        current = None
+        for line in logical_lines(text):
+            words = line.split()
+            if words[0] == ".include":
+                pending.append(path.parent / words[1].strip("'\""))
+            elif words[0] == ".subckt":
+                current = words[1]
+                found[current] = []
+            elif words[0] == ".ends":
+                current = None
+            elif words[0].startswith("x") and current is not None:
+                names = [word for word in words[1:] if "=" not in word and word != "params:"]
+                if not names:
+                    raise MeasurementError(f"{path}: instance {words[0]} names no subcircuit")
+                found[current].append((words[0], names[-1]))
+    return found
+
+
+def mosfet_paths(subcircuits, top, prefix):
+    """Paths of every kit MOSFET's inner device under subcircuit top, instantiated as prefix."""
+    if top not in subcircuits:
+        raise MeasurementError(f"subcircuit {top} is not in the netlist")
+    paths = []
+    for instance, child in subcircuits[top]:
+        where = f"{prefix}.{instance}"
+        if KIT_MOSFET.match(child):
+            paths.append(f"{where}.m{child}")
+        elif child in subcircuits:
+            paths += mosfet_paths(subcircuits, child, where)
+        elif not child.startswith(KIT_PREFIX):
+            raise MeasurementError(f"{where} instantiates {child}, which no file defines")
+    return paths
+
+
+def body_resistance_off(netlists, top, prefix):
+    """alter lines that set rbodymod = 0 on every kit MOSFET under top."""
+    paths = mosfet_paths(read_subcircuits(netlists), top, prefix)
+    if not paths:
+        raise MeasurementError(f"no kit MOSFET under {prefix}")
+    return [f"alter @m.{path}[rbodymod]=0" for path in paths]
