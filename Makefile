@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 BENCH   ?= ramp
 VVP     := build/cosim/correction.vvp
 
-.PHONY: all build ramp sim sine test pytest signoff pending plots clean
+.PHONY: all build ramp ramp-points sim sine test pytest signoff pending plots clean
 
 all: build
 
@@ -34,6 +34,19 @@ sim: build
 # near-Nyquist sine through the whole converter, at one corner a call
 sine: build
 	signoff sim signoff/adc.toml sine --corner $(CORNER)
+
+# Short decks of the ramp for comparing solver settings, outside the sign-off. Each
+# NAME gets its own configuration in build/, so that several can run side by side:
+#   make ramp-points NAME=tight POINTS_OPTIONS="klu reltol=1e-4" BODY=--body-resistance
+NAME           ?= points
+POINTS         ?= 15,16,127,128,239,240
+POINTS_OPTIONS ?= klu chgtol=1e-16
+BODY           ?=
+ramp-points: build
+	mkdir -p build/points
+	sed -n '1,/^# Whole converter/p' signoff/adc.toml | grep -v '^# Whole converter' > build/points/$(NAME).toml
+	printf '[[bench]]\nname    = "$(NAME)"\ncommand = "python3 scripts/ramp_bench.py points $(POINTS) --parts 1 --options \\"$(POINTS_OPTIONS)\\" $(BODY)"\ncell    = ["comparator", "ladder", "ota", "mdac_array", "clockgen"]\nminutes = 120\n' >> build/points/$(NAME).toml
+	signoff sim build/points/$(NAME).toml $(NAME) --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Tests: Python tests and the whole sign-off

@@ -35,8 +35,10 @@ PARTS       = 2           # the ramp runs as this many equal parts side by side
 PLATE_LEAD  = 0.2e-9      # plates read this long before their strobe crosses mid-supply
 FINE_STEP   = 0.03125     # fine threshold spacing on the residue (V)
 
-# Solver settings of every run of this bench; the design notes give the trials behind them.
-OPTIONS = "klu chgtol=1e-16"
+# ngspice's default reltol and chgtol. On the points beside coarse thresholds 1, 8 and 15 at tt, they gave
+# the codes, latch counts and residues of reltol 1e-4 with the sampler plates within 0.1 mV of it, at a
+# third of its CPU; chgtol = 1e-16 moved nothing and took 1.9 times the CPU.
+OPTIONS = "klu"
 
 THERMOMETER = [f"t{i}" for i in range(15)]
 FINE        = [f"f{j}" for j in range(31)]
@@ -131,7 +133,7 @@ def plate_probes(inputs):
 
 
 def plate_nodes(coarse, fine):
-    nodes = []
+    nodes = ["xadc.clkc", "xadc.clkf"]
     for flash, numbers in (("xcoarse", coarse), ("xfine", fine)):
         nodes += [f"xadc.{flash}.xcmp{n}.{plate}" for n in numbers for plate in ("topp", "topn")]
     return nodes
@@ -166,7 +168,7 @@ def read_part(folder, count, supply):
         held = first_between(holds, start + half / 2, start + 2 * half, f"phi2e fall in conversion {number}")
         points.append({
             "code": codes[offset], "d1": d1, "d2": d2,
-            "vin": value_at(*analog["vinp"], sampled) - value_at(*analog["vinn"], sampled),
+            "pins": value_at(*analog["vinp"], sampled) - value_at(*analog["vinn"], sampled),
             "residue": value_at(*analog["xadc.resp"], held) - value_at(*analog["xadc.resn"], held),
             "reference": value_at(*analog["vrefp"], held) - value_at(*analog["vrefn"], held),
             "sampled": sampled, "held": held,
@@ -177,17 +179,20 @@ def read_part(folder, count, supply):
     return points, reference, current
 
 
-def read_plates(folder, nodes, points):
+def read_plates(folder, nodes, points, supply):
     """Plate difference of each probed comparator just before its strobe, in each conversion."""
     waves = read_wrdata(folder / "plates.txt", nodes)
+    strobes = {"xcoarse": rising_crossings(*waves["xadc.clkc"], supply / 2),
+               "xfine": rising_crossings(*waves["xadc.clkf"], supply / 2)}
     readings = []
     for point in points:
         found = {}
-        for node in nodes[::2]:
+        for node in nodes[2::2]:
             flash = node.split(".")[1]
-            when = point["sampled"] + 3.2e-9 if flash == "xcoarse" else point["held"] + 5e-9
-            topp, topn = node, node[:-1] + "n"
-            found[node.rsplit(".", 1)[0].split(".", 1)[1]] = value_at(*waves[topp], when) - value_at(*waves[topn], when)
+            after = point["sampled"] if flash == "xcoarse" else point["held"]
+            when = first_between(strobes[flash], after, after + bench.PERIOD / 2, f"{flash} strobe") - PLATE_LEAD
+            name = node.rsplit(".", 1)[0].split(".", 1)[1]
+            found[name] = value_at(*waves[node], when) - value_at(*waves[node[:-1] + "n"], when)
         readings.append(found)
     return readings
 
@@ -220,7 +225,7 @@ def held_inputs(env, codes, parts, options=OPTIONS, body_resistance=False, probe
             found, reference, current = read_part(folder, len(chunk), supply)
             points += found
             if probe:
-                plates += read_plates(folder, nodes, found)
+                plates += read_plates(folder, nodes, found, supply)
             powers.append(bench.printed(log, "power_w"))
             references.append(reference)
             currents.append(current)
@@ -240,7 +245,9 @@ def report(points, averages):
     codes = [point["expected"] for point in points]
     measured = [point["code"] for point in points]
     worst, index = worst_error(codes, measured)
-    figures = residue_figures([point["vin"] for point in points], [point["d1"] for point in points],
+    # Residues are held against the applied level, not the pins: at the phi1e crossing the pins carry the
+    # kick of the opening top-plate switches (1.2 mV at the ends of the scale at tt), after the sample.
+    figures = residue_figures([point["input"] for point in points], [point["d1"] for point in points],
                               [point["residue"] for point in points], [point["reference"] for point in points])
     for point, error in zip(points, figures["errors_lsb"]):
         point["residue_error_lsb"] = error
@@ -259,15 +266,15 @@ def report(points, averages):
 
 
 def write_points(path, points):
-    columns = ["input_v", "expected", "measured", "d1", "d2", "ideal_d1", "sampled_input_v", "residue_v",
+    columns = ["input_v", "expected", "measured", "d1", "d2", "ideal_d1", "pins_at_phi1e_v", "residue_v",
                "ideal_residue_v", "residue_error_lsb"]
     with open(path, "w", newline="") as table:
         writer = csv.writer(table)
         writer.writerow(columns)
         for point in points:
             writer.writerow([f"{point['input']:.6f}", point["expected"], point["code"], point["d1"], point["d2"],
-                             point["ideal_d1"], f"{point['vin']:.6f}", f"{point['residue']:.6f}",
-                             f"{ideal_residue(point['vin'], point['d1'], point['reference']):.6f}",
+                             point["ideal_d1"], f"{point['pins']:.6f}", f"{point['residue']:.6f}",
+                             f"{ideal_residue(point['input'], point['d1'], point['reference']):.6f}",
                              f"{point['residue_error_lsb']:.4f}"])
 
 
