@@ -35,9 +35,10 @@ PARTS       = 2           # the ramp runs as this many equal parts side by side
 PLATE_LEAD  = 0.2e-9      # plates read this long before their strobe crosses mid-supply
 FINE_STEP   = 0.03125     # fine threshold spacing on the residue (V)
 
-# ngspice's default reltol and chgtol. On the points beside coarse thresholds 1, 8 and 15 at tt, they gave
-# the codes, latch counts and residues of reltol 1e-4 with the sampler plates within 0.1 mV of it, at a
-# third of its CPU; chgtol = 1e-16 moved nothing and took 1.9 times the CPU.
+# ngspice's default reltol and chgtol. On the points beside coarse thresholds 1, 8 and 15, at tt and
+# ss_hot, they gave the codes, latch counts and residues of reltol 1e-4, with every sampler plate within
+# 0.12 mV of it before its strobe, for under half of its CPU. chgtol = 1e-16 brought the plates to within
+# 0.013 mV at tt and moved no decision, for 1.9 times the CPU.
 OPTIONS = "klu"
 
 THERMOMETER = [f"t{i}" for i in range(15)]
@@ -81,7 +82,7 @@ xadc vinp vinn vrefp vrefn vcm ibias clk
 .tran 2n {stop:.6e}
 .control
 save {' '.join(f'v({name})' for name in CODE_BITS + ['clk'] + THERMOMETER + FINE + ANALOG)}
-save v(inp_sine) v(inn_sine) i(vdda) i(vddd) i(vrefp) v(vdda_in) v(vddd_in) {plate_nodes}
+save {'v(inp_sine) v(inn_sine)' if sine_start is not None else ''} i(vdda) i(vddd) i(vrefp) v(vdda_in) v(vddd_in) {plate_nodes}
 * The bridges and the logic are XSPICE 'A' devices, for which ngspice lowers the time-step tolerance
 * trtol from 7 to 1 for the whole circuit. In trials on eight ramp points at tt, 1 took 1.5 times the
 * Newton iterations of 3 and gave the same codes, while 7 moved codes by 2 and 3 LSB.
@@ -96,7 +97,7 @@ meas tran power_w avg supply_power from={window_start:.6e} to={stop:.6e}
 wrdata codes.txt {' '.join(f'v({name})' for name in CODE_BITS)}
 wrdata latches.txt {' '.join(f'v({name})' for name in ['clk'] + THERMOMETER + FINE)}
 wrdata analog.txt {' '.join(f'v({name})' for name in ANALOG)} i(vrefp)
-wrdata phases.txt v(xadc.phi1e) v(inp_sine) v(inn_sine)
+{'wrdata phases.txt v(xadc.phi1e) v(inp_sine) v(inn_sine)' if sine_start is not None else ''}
 {f'wrdata plates.txt {plate_nodes}' if plates else ''}
 .endc
 """, frequency
