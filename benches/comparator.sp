@@ -44,6 +44,17 @@ rsample  sample_src  sample   50
 rcompare compare_src compare  50
 rclk     clk_src     clk      50
 
+* Complements as in the fine flash, scaled from 31 comparators to 5
+xtrackn  trackb   track   vssd vssd sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.99 as=0.99 pd=7.38  ps=7.38
+xtrackp  trackb   track   vddd vddd sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.97 as=1.97 pd=14.18 ps=14.18
+xsamplen sampleb  sample  vssd vssd sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98  ps=4.98
+xsamplep sampleb  sample  vddd vddd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.28 as=1.28 pd=9.38  ps=9.38
+xcompn   compareb compare vssd vssd sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.99 as=0.99 pd=7.38  ps=7.38
+xcompp   compareb compare vddd vddd sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.97 as=1.97 pd=14.18 ps=14.18
+cwtrackb trackb   0  25f
+cwsampb  sampleb  0  25f
+cwcompb  compareb 0  25f
+
 * ----------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------
@@ -77,11 +88,11 @@ rinn31   inn31_src inn31  1k
 * ----------------------------------------------------------------------------
 * Comparators
 * ----------------------------------------------------------------------------
-xcmp1    inp1  inn1  tap1  tap31 bias track sample compare clk out1p  out1n  vdda vssa vddd vssd comparator
-xcmp8    inp8  inn8  tap8  tap24 bias track sample compare clk out8p  out8n  vdda vssa vddd vssd comparator
-xcmp16   inp16 inn16 tap16 tap16 bias track sample compare clk out16p out16n vdda vssa vddd vssd comparator
-xcmp24   inp24 inn24 tap24 tap8  bias track sample compare clk out24p out24n vdda vssa vddd vssd comparator
-xcmp31   inp31 inn31 tap31 tap1  bias track sample compare clk out31p out31n vdda vssa vddd vssd comparator
+xcmp1    inp1  inn1  tap1  tap31 bias track trackb sample sampleb compare compareb clk out1p  out1n  vdda vssa vddd vssd comparator
+xcmp8    inp8  inn8  tap8  tap24 bias track trackb sample sampleb compare compareb clk out8p  out8n  vdda vssa vddd vssd comparator
+xcmp16   inp16 inn16 tap16 tap16 bias track trackb sample sampleb compare compareb clk out16p out16n vdda vssa vddd vssd comparator
+xcmp24   inp24 inn24 tap24 tap8  bias track trackb sample sampleb compare compareb clk out24p out24n vdda vssa vddd vssd comparator
+xcmp31   inp31 inn31 tap31 tap1  bias track trackb sample sampleb compare compareb clk out31p out31n vdda vssa vddd vssd comparator
 
 * logic input and wiring
 cout1p   out1p  0  10f

@@ -2,17 +2,8 @@
 * comparator.spice   sampled StrongARM comparator with SR latch
 * ============================================================================
 
-.subckt comparator inp inn refp refn bias track sample compare clk outp outn vdda vssa vddd vssd
-
-* ----------------------------------------------------------------------------
-* Phase complements
-* ----------------------------------------------------------------------------
-xtrackn  trackb   track   vssd vssd sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
-xtrackp  trackb   track   vddd vddd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.37 as=0.37 pd=3.14 ps=3.14
-xsamplen sampleb  sample  vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsamplep sampleb  sample  vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xcompn   compareb compare vssd vssd sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
-xcompp   compareb compare vddd vddd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.37 as=0.37 pd=3.14 ps=3.14
+.subckt comparator inp inn refp refn bias track trackb sample sampleb compare compareb clk outp outn
++ vdda vssa vddd vssd
 
 * ----------------------------------------------------------------------------
 * Sampler
