@@ -33,13 +33,14 @@ xladder  vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 ta
 * Phases
 * ----------------------------------------------------------------------------
 * clk rises at 0 and the edges are 0.5 ns. phi2e starts high, so the first
-* fine sample phase runs from the operating point.
+* fine sample phase runs from the operating point. clkf rises 24 ns after
+* phi1, the clock generator's shortest wait (ff_cold).
 vphi1    phi1_src  0  pulse({vddd} 0 0.55n   0.5n 0.5n 100.2n 200n)
 vphi1e   phi1e_src 0  pulse({vddd} 0 0.05n   0.5n 0.5n 100.7n 200n)
 vphi2    phi2_src  0  pulse(0 {vddd} 1.25n   0.5n 0.5n 98.8n  200n)
 vphi2e   phi2e_src 0  pulse({vddd} 0 100.05n 0.5n 0.5n 100.7n 200n)
 vclkc    clkc_src  0  pulse(0 {vddd} 3.75n   0.5n 0.5n 95.8n  200n)
-vclkf    clkf_src  0  pulse(0 {vddd} 106.25n 0.5n 0.5n 93.3n  200n)
+vclkf    clkf_src  0  pulse(0 {vddd} 125.25n 0.5n 0.5n 74.3n  200n)
 rphi1    phi1_src  phi1   50
 rphi1e   phi1e_src phi1e  50
 rphi2    phi2_src  phi2   50
@@ -181,7 +182,7 @@ end
 foreach tap tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
   let const.k = 0
   while k lt periods
-    let const.index = floor((106.25n + 200n*k)/0.05n + 0.5)
+    let const.index = floor((125.25n + 200n*k)/0.05n + 0.5)
     let const.deviation = abs(v($tap)[index] - v($tap)[0])
     if deviation gt fine_error
       let const.fine_error = deviation

@@ -132,7 +132,9 @@ Xdphi2eb3p   phi2eb        dphi2eb_2     vddd          vddd sky130_fd_pr__pfet_0
 * Strobes
 * ----------------------------------------------------------------------------
 * An RC delay after each phase leaves time for the taps to settle before
-* the strobe. Each strobe falls with clk, before its phase ends.
+* the strobe. Each strobe falls with clk, before its phase ends. The fine
+* strobe waits about four times longer than the coarse one, because the
+* fine samplers' connection charge takes the ladder's slower mode.
 Xrcc1n       rcc_drive     phi2          vssd          vssd sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 Xrcc1p       rcc_drive     phi2          vddd          vddd sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xrccr        rcc_drive     rcc_ramp      vssd              sky130_fd_pr__res_high_po w=0.35 l=39 $ about 38 kohm with the heads
@@ -151,8 +153,8 @@ Xdclkc3n     clkc          dclkc_2       vssd          vssd sky130_fd_pr__nfet_0
 Xdclkc3p     clkc          dclkc_2       vddd          vddd sky130_fd_pr__pfet_01v8 w=7    l=0.15 ad=2.03  as=2.03  pd=14.6 ps=14.6
 Xrcf1n       rcf_drive     phi1          vssd          vssd sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 Xrcf1p       rcf_drive     phi1          vddd          vddd sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xrcfr        rcf_drive     rcf_ramp      vssd              sky130_fd_pr__res_high_po w=0.35 l=85 $ about 80 kohm with the heads
-Xrcfc        rcf_ramp      vssd                            sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ at least 5 ns at ff_cold
+Xrcfr        rcf_drive     rcf_ramp      vssd              sky130_fd_pr__res_high_po w=0.35 l=212 $ about 200 kohm with the heads
+Xrcfc        rcf_ramp      vssd                            sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF, at least 15 ns at ff_cold
 Xrcf2n       phi1_late     rcf_ramp      vssd          vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xrcf2p       phi1_late     rcf_ramp      vddd          vddd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 Xclkfna      clkf_n        clk_buf_n     clkf_s        vssd sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
