@@ -198,6 +198,7 @@ let swept     = vector(levels)*0.05 + 0.5
 let rin_mdac  = vector(levels)*0
 let rin_comp  = vector(levels)*0
 let rtop_mdac = 0
+let rtop_comp = 0
 let vcmi      = 0
 let index     = 0
 
@@ -205,7 +206,8 @@ let index     = 0
 * Switch resistance at the operating point, clk low, tracking
 * ----------------------------------------------------------------------------
 * Each gate's resistance is 1/(gds_n + gds_p) with both plates at the level.
-* The MDAC's top-plate switch sits at vcmi, so it has one value.
+* The top-plate switches sit at vcmi and at the comparator bias (vcm), so
+* each has one value.
 while index < levels
   let step = swept[index] - 0.8
   alter vswp dc = $&step
@@ -221,6 +223,9 @@ while index < levels
     let gn = @m.xmdac.xarray.xntopp.msky130_fd_pr__nfet_01v8_lvt[gds]
     let gp = @m.xmdac.xarray.xptopp.msky130_fd_pr__pfet_01v8_lvt[gds]
     let const.rtop_mdac = 1/(gn + gp)
+    let gn = @m.xcomp.xtoppn.msky130_fd_pr__nfet_01v8_lvt[gds]
+    let gp = @m.xcomp.xtoppp.msky130_fd_pr__pfet_01v8_lvt[gds]
+    let const.rtop_comp = 1/(gn + gp)
     let const.vcmi = v(xmdac.vcmi)
   end
   let const.index = const.index + 1
@@ -232,6 +237,7 @@ alter vswn dc = 0
 let mdac_input_switch_kohm      = vecmax(rin_mdac)/1000
 let comparator_track_switch_kohm = vecmax(rin_comp)/1000
 let mdac_top_switch_kohm        = rtop_mdac/1000
+let comparator_top_switch_kohm = rtop_comp/1000
 let index = 0
 while index < levels
   let level = swept[index]
@@ -427,6 +433,7 @@ end
 echo "mdac_input_switch_kohm = $&mdac_input_switch_kohm"
 echo "comparator_track_switch_kohm = $&comparator_track_switch_kohm"
 echo "mdac_top_switch_kohm = $&mdac_top_switch_kohm"
+echo "comparator_top_switch_kohm = $&comparator_top_switch_kohm"
 let vcmi_v = const.vcmi
 echo "vcmi_v = $&vcmi_v"
 if failures = 0
