@@ -7,41 +7,39 @@
 * ----------------------------------------------------------------------------
 * Resistors
 * ----------------------------------------------------------------------------
-* 50 ohm a segment, 1.60 kohm in all. The fine samplers' connection lifts
-* the lower taps and pulls down the upper ones, and with 6.4 kohm between
-* them the taps were still 2.5 mV off at the fine strobe.
-xres1   tap1   vrefn  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres2   tap2   tap1   vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres3   tap3   tap2   vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres4   tap4   tap3   vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres5   tap5   tap4   vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres6   tap6   tap5   vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres7   tap7   tap6   vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres8   tap8   tap7   vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres9   tap9   tap8   vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres10  tap10  tap9   vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres11  tap11  tap10  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres12  tap12  tap11  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres13  tap13  tap12  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres14  tap14  tap13  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres15  tap15  tap14  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres16  tap16  tap15  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres17  tap17  tap16  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres18  tap18  tap17  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres19  tap19  tap18  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres20  tap20  tap19  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres21  tap21  tap20  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres22  tap22  tap21  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres23  tap23  tap22  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres24  tap24  tap23  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres25  tap25  tap24  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres26  tap26  tap25  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres27  tap27  tap26  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres28  tap28  tap27  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres29  tap29  tap28  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres30  tap30  tap29  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres31  tap31  tap30  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
-xres32  vrefp  tap31  vssa sky130_fd_pr__res_high_po w=22.92 l=2.24
+* 200 ohm a segment, 59 ohm of it in the head, 6.40 kohm in all
+xres1   tap1   vrefn  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres2   tap2   tap1   vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres3   tap3   tap2   vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres4   tap4   tap3   vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres5   tap5   tap4   vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres6   tap6   tap5   vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres7   tap7   tap6   vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres8   tap8   tap7   vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres9   tap9   tap8   vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres10  tap10  tap9   vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres11  tap11  tap10  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres12  tap12  tap11  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres13  tap13  tap12  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres14  tap14  tap13  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres15  tap15  tap14  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres16  tap16  tap15  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres17  tap17  tap16  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres18  tap18  tap17  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres19  tap19  tap18  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres20  tap20  tap19  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres21  tap21  tap20  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres22  tap22  tap21  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres23  tap23  tap22  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres24  tap24  tap23  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres25  tap25  tap24  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres26  tap26  tap25  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres27  tap27  tap26  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres28  tap28  tap27  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres29  tap29  tap28  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres30  tap30  tap29  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres31  tap31  tap30  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
+xres32  vrefp  tap31  vssa sky130_fd_pr__res_high_po w=5.73 l=2.24
 
 * ----------------------------------------------------------------------------
 * Tap decoupling
