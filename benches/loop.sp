@@ -6,51 +6,73 @@ loop: differential and common-mode loop gain of the residue amplifier
 * OTA inputs, combined as in the general feedback theorem (exact with loading).
 * CMFB loop: T = Zdead / Zclosed - 1 at the output common mode, where the dead
 * loop has the CMFB node held by 1 F. The sink gates load that node with about
-* 2.5 pF against 0.1 pF of sense capacitance, so holding it barely changes the
+* 4 pF against 0.2 pF of sense capacitance, so holding it barely changes the
 * passive load.
+*
+* The operating point comes from a clocked transient. The summing nodes and the
+* CMFB node hold only charge, so the .ac needs a DC path for them: each is tied
+* through a 1 GH choke to a source set from the settled transient (summing
+* nodes) or to the value that reproduces its settled output common mode (CMFB
+* node). The chokes are open at every analysed frequency and carry under 2 fA
+* in the transient.
 
 * ----------------------------------------------------------------------------
-* Supplies, reference and bias
+* Supplies, reference and bias, ramped from zero over 1 us
 * ----------------------------------------------------------------------------
-Vdda   vdda 0 {vdd}
-Vddd   vddd 0 {vddd}
+Vramp  ramp 0 pwl(0 0 1u 1)
+Bdda   vdda 0 v={vdd}*v(ramp)
+Bddd   vddd 0 v={vddd}*v(ramp)
 Vssa   vssa 0 0
 Vssd   vssd 0 0
-Vrp    vrefps 0 1.05
-Vrn    vrefns 0 0.55
-Vcm    vcms   0 0.80
+Brp    vrefps 0 v=1.05*v(ramp)
+Brn    vrefns 0 v=0.55*v(ramp)
+Bcm    vcms   0 v=0.80*v(ramp)
 Rrp    vrefps vrefp 10
 Rrn    vrefns vrefn 10
 Rcm    vcms   vcm   10
-Ibias  vdda ibias 10u
+Bbias  vdda ibias i=10u*v(ramp)
 Rvinp  vcm vinp 50
 Rvinn  vcm vinn 50
 
 * ----------------------------------------------------------------------------
-* Static phases and a mid-scale code (8 ones)
+* Phases, 0.5 ns edges through 50 ohm; static levels for the .ac
 * ----------------------------------------------------------------------------
-* phase levels follow two control sources, which the runs alter
-Vsel1   sel1 0 0
-Vsel2   sel2 0 1
-Bphi1   phi1   0 v={vddd}*v(sel1)
-Bphi1b  phi1b  0 v={vddd}*(1-v(sel1))
-Bphi1e  phi1e  0 v={vddd}*v(sel1)
-Bphi1eb phi1eb 0 v={vddd}*(1-v(sel1))
-Bphi2   phi2   0 v={vddd}*v(sel2)
-Bphi2b  phi2b  0 v={vddd}*(1-v(sel2))
-Bphi2d  phi2d  0 v={vddd}*v(sel2)
-Bphi2db phi2db 0 v={vddd}*(1-v(sel2))
-Bphi2e  phi2e  0 v={vddd}*v(sel2)
+* The fine comparators are held in reset (clkf low), because their decisions
+* play no part in the operating point.
+Vphi1e u1e 0 pulse(1 0 0.05n 0.5n 0.5n 100.7n 200n)
+Vphi1  u1  0 pulse(1 0 0.55n 0.5n 0.5n 100.2n 200n)
+Vphi2  u2  0 pulse(0 1 1.25n 0.5n 0.5n 99.05n 200n)
+Vphi2d u2d 0 pulse(0 1 5.25n 0.5n 0.5n 95.05n 200n)
+Vphi2e u2e 0 pulse(0 1 1.25n 0.5n 0.5n 98.55n 200n)
+Bphi1e  s1e  0 v=v(vddd)*v(u1e)
+Bphi1eb s1eb 0 v=v(vddd)*(1-v(u1e))
+Bphi1   s1   0 v=v(vddd)*v(u1)
+Bphi1b  s1b  0 v=v(vddd)*(1-v(u1))
+Bphi2   s2   0 v=v(vddd)*v(u2)
+Bphi2b  s2b  0 v=v(vddd)*(1-v(u2))
+Bphi2d  s2d  0 v=v(vddd)*v(u2d)
+Bphi2db s2db 0 v=v(vddd)*(1-v(u2d))
+Bphi2e  s2e  0 v=v(vddd)*v(u2e)
+Rphi1e  s1e  phi1e  50
+Rphi1eb s1eb phi1eb 50
+Rphi1   s1   phi1   50
+Rphi1b  s1b  phi1b  50
+Rphi2   s2   phi2   50
+Rphi2b  s2b  phi2b  50
+Rphi2d  s2d  phi2d  50
+Rphi2db s2db phi2db 50
+Rphi2e  s2e  phi2e  50
 Vclkf   clkf   0 0
-Vhigh   thigh  0 {vddd}
-Rt0  thigh t0 50
-Rt1  thigh t1 50
-Rt2  thigh t2 50
-Rt3  thigh t3 50
-Rt4  thigh t4 50
-Rt5  thigh t5 50
-Rt6  thigh t6 50
-Rt7  thigh t7 50
+
+* mid-scale code, 8 ones
+Rt0  vddd t0 50
+Rt1  vddd t1 50
+Rt2  vddd t2 50
+Rt3  vddd t3 50
+Rt4  vddd t4 50
+Rt5  vddd t5 50
+Rt6  vddd t6 50
+Rt7  vddd t7 50
 Rt8  vssd t8 50
 Rt9  vssd t9 50
 Rt10 vssd t10 50
@@ -96,26 +118,77 @@ Iinjn  0 gn dc 0 ac 0
 Icmp   0 outp dc 0 ac 0
 Icmn   0 outn dc 0 ac 0
 
-* The summing nodes and the CMFB node hold only charge. The chokes set their
-* operating point (summing nodes at vcmi, CMFB at its charge balance) and are
-* open at every analysed frequency.
-Lsump  sump vcmi 1e9
-Lsumn  sumn vcmi 1e9
-Ecmfb  cmfbdc 0 vol='(v(outp)+v(outn))/2-v(vcm)+v(xota.vbn)'
-Lcmfb  cmfbdc xota.vcmfb 1e9
+* DC paths of the charge-held nodes, set after the transient
+Vhsum  holdsum  0 0
+Lsump  sump holdsum 1e9
+Lsumn  sumn holdsum 1e9
+Vhcmfb holdbase 0 0
+Vtrim  holdcmfb holdbase 0
+Lcmfb  holdcmfb xota.vcmfb 1e9
 Chold  xota.vcmfb 0 1e-18
 
 * ----------------------------------------------------------------------------
 * Runs and figures
 * ----------------------------------------------------------------------------
 .control
-* The fine flash takes about a minute to expand, so every run alters the one
-* netlist instead of reloading it.
+save v(outp) v(outn) v(sump) v(sumn) v(gp) v(gn) v(xota.vcmfb) i(vinjp) i(vinjn)
+* Settled transient to the end of phase 9; the start-up bench is within 5 mV
+* of its final common mode from phase 8 on at every corner.
+tran 1n 1700n 0 2n
+meas tran cm_amplify find v(outp) at=1699n
+meas tran cm_amplifyn find v(outn) at=1699n
+meas tran sum_amplify find v(sump) at=1699n
+meas tran sum_amplifyn find v(sumn) at=1699n
+meas tran cm_reset find v(outp) at=1599n
+meas tran cm_resetn find v(outn) at=1599n
+meas tran sum_reset find v(sump) at=1599n
+meas tran sum_resetn find v(sumn) at=1599n
+meas tran cmfb_amplify find v(xota.vcmfb) at=1699n
+meas tran cmfb_reset find v(xota.vcmfb) at=1599n
+let target = (cm_amplify + cm_amplifyn) / 2
+let sum_level = (sum_amplify + sum_amplifyn) / 2
+set target = "$&target"
+set sum_level = "$&sum_level"
+let target = (cm_reset + cm_resetn) / 2
+let sum_level = (sum_reset + sum_resetn) / 2
+set target_reset = "$&target"
+set sum_level_reset = "$&sum_level"
+set cmfb_amplify = "$&cmfb_amplify"
+set cmfb_reset = "$&cmfb_reset"
+
+* static amplify phase
+alter vramp dc = 1
+alter vphi1e dc = 0
+alter vphi1 dc = 0
+alter vphi2 dc = 1
+alter vphi2d dc = 1
+alter vphi2e dc = 1
+alter vhsum dc = $sum_level
+
+* CMFB hold: bisection for the settled output common mode
+alter vhcmfb dc = $cmfb_amplify
+set low = -0.05
+set high = 0.05
+repeat 26
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alter vtrim dc = $middle
+  op
+  let common = (v(outp) + v(outn)) / 2
+  if common > $target
+    set low = "$middle"
+  else
+    set high = "$middle"
+  end
+end
+let common_mv = 1000 * ((v(outp) + v(outn)) / 2 - $target)
+echo "amplify_dc_cm_error_mv = $&common_mv"
 
 * differential, voltage injection
 alter vinjp ac = 0.5
 alter vinjn ac = -0.5
 ac dec 20 1k 3g
+set voltage_plot = $curplot
 let vx = v(gp) - v(gn)
 let vy = v(sump) - v(sumn)
 let tv = -vy / vx
@@ -129,10 +202,10 @@ alter iinjn ac = -0.5
 ac dec 20 1k 3g
 let id = i(vinjp) - i(vinjn)
 let ti = -id / (1 + id)
-let tdiff = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let tdiff = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
 let tdb = db(tdiff)
 let tph = 180 / pi * cph(tdiff)
-let gdb = db(ac1.gain)
+let gdb = db({$voltage_plot}.gain)
 meas ac unity_hz when tdb = 0 fall = 1
 meas ac phase_at find tph at = unity_hz
 meas ac dc_gain_db find gdb at = 1k
@@ -150,11 +223,12 @@ alter iinjn ac = 0
 alter icmp ac = 1
 alter icmn ac = 1
 ac dec 20 1k 3g
+set closed_plot = $curplot
 let zcl = (v(outp) + v(outn)) / 2
 alter chold c = 1
 ac dec 20 1k 3g
 let zdead = (v(outp) + v(outn)) / 2
-let tcm = zdead / ac3.zcl - 1
+let tcm = zdead / {$closed_plot}.zcl - 1
 let cdb = db(tcm)
 let cph = 180 / pi * cph(tcm)
 meas ac cm_unity_phi2_hz when cdb = 0 fall = 1
@@ -163,24 +237,49 @@ let cm_phase_margin_phi2_deg = 180 + cm_phase_phi2
 let cm_unity_phi2_mhz = cm_unity_phi2_hz / 1e6
 echo "cm_unity_phi2_mhz = $&cm_unity_phi2_mhz"
 echo "cm_phase_margin_phi2_deg = $&cm_phase_margin_phi2_deg"
+set cm_phase_margin_phi2_deg = "$&cm_phase_margin_phi2_deg"
 
-* common mode in phi1: outputs shorted, fine samplers on their taps
-alter vsel1 dc = 1
-alter vsel2 dc = 0
+* static reset phase: outputs shorted, fine samplers on their taps
 alter chold c = 1e-18
+alter vphi1e dc = 1
+alter vphi1 dc = 1
+alter vphi2 dc = 0
+alter vphi2d dc = 0
+alter vphi2e dc = 0
+alter vhsum dc = $sum_level_reset
+alter vhcmfb dc = $cmfb_reset
+set low = -0.05
+set high = 0.05
+repeat 26
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alter vtrim dc = $middle
+  op
+  let common = (v(outp) + v(outn)) / 2
+  if common > $target_reset
+    set low = "$middle"
+  else
+    set high = "$middle"
+  end
+end
+let common_mv = 1000 * ((v(outp) + v(outn)) / 2 - $target_reset)
+echo "reset_dc_cm_error_mv = $&common_mv"
+
+* common mode in phi1, closed and dead
 ac dec 20 1k 3g
+set closed_plot = $curplot
 let zcl = (v(outp) + v(outn)) / 2
 alter chold c = 1
 ac dec 20 1k 3g
 let zdead = (v(outp) + v(outn)) / 2
-let tcm = zdead / ac5.zcl - 1
+let tcm = zdead / {$closed_plot}.zcl - 1
 let cdb = db(tcm)
 let cph = 180 / pi * cph(tcm)
 meas ac cm_unity_phi1_hz when cdb = 0 fall = 1
 meas ac cm_phase_phi1 find cph at = cm_unity_phi1_hz
 let cm_phase_margin_phi1_deg = 180 + cm_phase_phi1
 let cm_unity_phi1_mhz = cm_unity_phi1_hz / 1e6
-let cm_phase_margin_deg = min(cm_phase_margin_phi1_deg, ac4.cm_phase_margin_phi2_deg)
+let cm_phase_margin_deg = min(cm_phase_margin_phi1_deg, $cm_phase_margin_phi2_deg)
 echo "cm_unity_phi1_mhz = $&cm_unity_phi1_mhz"
 echo "cm_phase_margin_phi1_deg = $&cm_phase_margin_phi1_deg"
 echo "cm_phase_margin_deg = $&cm_phase_margin_deg"

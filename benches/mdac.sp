@@ -2,7 +2,9 @@ mdac residue: gain, settling and reset across consecutive conversions
 * ============================================================================
 * mdac.sp   residue gain, settling and reset on consecutive conversions
 * ============================================================================
-* clk rises at 100 ns + k * 200 ns for conversion k.
+* The MDAC powers up from a 1 us supply ramp with the clock running. Its
+* conversions k = 0..4 start at the clk edges of 1600.25 ns and the four that
+* follow, the amplify phases 9 to 13, after the start-up bench's settled phase.
 *   k  vin (V)     ones  ideal residue  purpose
 *   0  -0.49375     0     -0.2          leaves -0.2 V behind for k = 1
 *   1  -0.38125     1     +0.2          reset of Cf, gain point
@@ -10,53 +12,57 @@ mdac residue: gain, settling and reset across consecutive conversions
 *   3  -0.43125     1     -0.2          code falls 14 -> 1 before phi2d, gain point
 *   4  -0.43125     1     -0.2          clk held high 200 ns, final value of k = 3
 * The phases come from the clock generator, so the DAC connects at its own
-* phi2d. The ideal residues use the reference as it arrives at the DAC, since
-* the ladder draws 78 uA through the bench's 10 ohm.
+* phi2d, and the residue of k = 3 is read 90 ns after its phi2 rises. The
+* ideal residues use the reference as it arrives at the DAC, since the ladder
+* draws 78 uA through the bench's 10 ohm.
 
 .include ../spice/mdac.spice
 
 * ----------------------------------------------------------------------------
-* Supplies, reference and bias
+* Supplies, reference and bias, ramped from zero over 1 us
 * ----------------------------------------------------------------------------
-Vdda   vdda 0 {vdd}
-Vddd   vddd 0 {vddd}
+Vramp  ramp 0 pwl(0 0 1u 1)
+Bdda   vdda 0 v={vdd}*v(ramp)
+Bddd   vddd 0 v={vddd}*v(ramp)
 Vssa   vssa 0 0
 Vssd   vssd 0 0
-Vrp    vrefps 0 1.05
-Vrn    vrefns 0 0.55
-Vcm    vcms   0 0.80
+Brp    vrefps 0 v=1.05*v(ramp)
+Brn    vrefns 0 v=0.55*v(ramp)
+Bcm    vcms   0 v=0.80*v(ramp)
 Rrp    vrefps vrefp 10
 Rrn    vrefns vrefn 10
 Rcm    vcms   vcm   10
-Ibias  vdda ibias 10u
+Bbias  vdda ibias i=10u*v(ramp)
 
 * ----------------------------------------------------------------------------
 * Input, 1 ns edges through 50 ohm per side
 * ----------------------------------------------------------------------------
-Vin    vdiff 0 pwl(0 -0.49375 102n -0.49375 103n -0.38125 302n -0.38125 303n 0.43125
-+                  502n 0.43125 503n -0.43125)
-Bvinp  vinps 0 v=0.8+v(vdiff)/2
-Bvinn  vinns 0 v=0.8-v(vdiff)/2
+Vin    vdiff 0 pwl(0 -0.49375 1602.25n -0.49375 1603.25n -0.38125 1802.25n -0.38125 1803.25n 0.43125
++               2002.25n 0.43125 2003.25n -0.43125)
+Bvinp  vinps 0 v=(0.8+v(vdiff)/2)*v(ramp)
+Bvinn  vinns 0 v=(0.8-v(vdiff)/2)*v(ramp)
 Rvinp  vinps vinp 50
 Rvinn  vinns vinn 50
 
 * ----------------------------------------------------------------------------
 * Clock, 0.5 ns edges through 50 ohm, and the phase generator
 * ----------------------------------------------------------------------------
-Vclk   uclk 0 pwl(0 0 99.75n 0 100.25n 1 199.75n 1 200.25n 0 299.75n 0 300.25n 1 399.75n 1 400.25n 0
-+               499.75n 0 500.25n 1 599.75n 1 600.25n 0 699.75n 0 700.25n 1 799.75n 1 800.25n 0
-+               899.75n 0 900.25n 1)
-Bclk   sclk 0 v={vddd}*v(uclk)
+Vclk   uclk 0 pwl(0 0 0.5n 1 100n 1 100.5n 0 200n 0 200.5n 1 300n 1 300.5n 0 400n 0 400.5n 1 500n 1 500.5n 0
++               600n 0 600.5n 1 700n 1 700.5n 0 800n 0 800.5n 1 900n 1 900.5n 0 1000n 0 1000.5n 1 1100n 1
++               1100.5n 0 1200n 0 1200.5n 1 1300n 1 1300.5n 0 1400n 0 1400.5n 1 1500n 1 1500.5n 0 1600n 0
++               1600.5n 1 1700n 1 1700.5n 0 1800n 0 1800.5n 1 1900n 1 1900.5n 0 2000n 0 2000.5n 1 2100n 1
++               2100.5n 0 2200n 0 2200.5n 1 2300n 1 2300.5n 0 2400n 0 2400.5n 1)
+Bclk   sclk 0 v=v(vddd)*v(uclk)
 Rclk   sclk clk 50
 Xclock clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2d phi2db phi2e phi2eb clkc clkf vddd vssd clockgen
 
 * ----------------------------------------------------------------------------
 * Coarse code: t0 from k = 1 on, t1..t13 during k = 2, changing 3.5 ns after clk
 * ----------------------------------------------------------------------------
-Vt0    u0 0 pwl(0 0 303.5n 0 304n 1)
-Vt113  um 0 pwl(0 0 503.5n 0 504n 1 703.5n 1 704n 0)
-Bt0    st0 0 v={vddd}*v(u0)
-Bt113  stm 0 v={vddd}*v(um)
+Vt0    u0 0 pwl(0 0 1803.75n 0 1804.25n 1)
+Vt113  um 0 pwl(0 0 2003.75n 0 2004.25n 1 2203.75n 1 2204.25n 0)
+Bt0    st0 0 v=v(vddd)*v(u0)
+Bt113  stm 0 v=v(vddd)*v(um)
 Rt0    st0 t0 50
 Rt1    stm t1 50
 Rt2    stm t2 50
@@ -93,27 +99,27 @@ Xfine outp outn
 Cwresp outp vssa 20f
 Cwresn outn vssa 20f
 
-* The CMFB node holds only charge. The 1 MH choke ties it to the charge balance
-* value during the operating point and carries no current in the transient.
-Ecmfb  cmfbdc 0 vol='(v(outp)+v(outn))/2-v(vcm)+v(xdut.xota.vbn)'
-Lcmfb  cmfbdc xdut.xota.vcmfb 1e6
-
 * ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
+.csparam half = 'vddd/2'
 .control
-save v(outp) v(outn) v(vrefp) v(vrefn)
-tran 0.2n 1100n 0 1n
+save v(outp) v(outn) v(vrefp) v(vrefn) v(phi2) v(vcm)
+tran 0.2n 2601n 0 1n
 let residue = v(outp) - v(outn)
+let common = (v(outp) + v(outn)) / 2 - v(vcm)
 
-meas tran r0  find residue at=199.9n
-meas tran r1  find residue at=399.9n
-meas tran r2  find residue at=599.9n
-meas tran r3  find residue at=799.9n
-meas tran r3s find residue at=791.5n
-meas tran r4  find residue at=1100n
+meas tran phi2_rise when v(phi2) = half rise = 1 td = 2195.25n
+let read_at = phi2_rise + 90n
+meas tran r0  find residue at = 1700.15n
+meas tran r1  find residue at = 1900.15n
+meas tran r2  find residue at = 2100.15n
+meas tran r3  find residue at = 2300.15n
+meas tran r3s find residue at = $&read_at
+meas tran r4  find residue at = 2600.25n
+meas tran cm0 find common at = 1700.15n
 let vref = v(vrefp) - v(vrefn)
-meas tran vr find vref at=799.9n
+meas tran vr find vref at = 2300.15n
 
 let gain = (r1 - r3) / (-0.38125 + 0.43125)
 let settling_error_pct = 100 * abs(r3s - r4) / abs(r4)
@@ -122,12 +128,14 @@ let e1 = abs(r1 - (8 * -0.38125 + 6.5 * vr))
 let e2 = abs(r2 - (8 *  0.43125 - 6.5 * vr))
 let e3 = abs(r3 - (8 * -0.43125 + 6.5 * vr))
 let residue_error_lsb = max(max(e0, e1), max(e2, e3)) / 0.03125
+let cm_error_0_mv = 1000 * cm0
 
 echo "residue_0_v = $&r0"
 echo "residue_1_v = $&r1"
 echo "residue_2_v = $&r2"
 echo "residue_3_v = $&r3"
 echo "final_3_v = $&r4"
+echo "cm_error_0_mv = $&cm_error_0_mv"
 echo "gain = $&gain"
 echo "settling_error_pct = $&settling_error_pct"
 echo "residue_error_lsb = $&residue_error_lsb"

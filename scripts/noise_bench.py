@@ -103,7 +103,9 @@ rfbn outp sumn 10g noisy=0
 op
 print v(kit_ca) v(kit_dw)
 let residue_dc = 1000*(v(outp)-v(outn))
+let common_dc = 1000*((v(outp)+v(outn))/2-v(vcm))
 echo "residue_dc_mv = $&residue_dc"
+echo "output_cm_dc_mv = $&common_dc"
 noise v(outp,outn) vinp dec 20 {BAND[0]} {BAND[1]}
 setplot noise2
 echo "amplify_out_uv = $&onoise_total"
@@ -153,6 +155,7 @@ def main():
         raise MeasurementError("the deck printed no MIM parameters")
     area_ff, grow_um = float(values["kit_ca"]), float(values["kit_dw"])
     amplify_out = bench.printed(log, "amplify_out_uv")
+    common_dc = bench.printed(log, "output_cm_dc_mv")
     ladder_out = bench.printed(log, "ladder_out_uv")
 
     weigh, cpu_weigh = bench.run_ngspice(env, weigh_deck(env), "weigh")
@@ -175,6 +178,7 @@ def main():
         "fine_sampler_uv": math.sqrt(2 * kt / sampler) / GAIN * 1e6,
         "ladder_uv":       ladder_out / GAIN * 1e6,
     }
+    print(f"output common mode of the noise operating point {common_dc:+.1f} mV from vcm")
     print(f"summing node {node * 1e15:.1f} fF, sampling {sampling * 1e15:.1f} fF, fine sampler {sampler * 1e15:.1f} fF, "
           f"{temperature - 273.15:.0f} C")
     for name, value in terms.items():

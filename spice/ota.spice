@@ -20,13 +20,14 @@ XMPC   vbpc  vbpc  vdda  vdda  sky130_fd_pr__pfet_01v8     w=1   l=4    ad=0.29 
 XMD    vbnc  vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMND   vbnc  vbnc  vssa  vssa  sky130_fd_pr__nfet_01v8_lvt w=1   l=3    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the fold nodes near 0.35 V, 0.1 V above the sink's Vdsat
 
-* CMFB reference: one side of the OTA at 1/12 scale, so that vbn is the gate
-* voltage at which the sinks carry exactly the pfet currents. XMRI copies the
-* input device, which puts the tail units at the Vsd of the real tail.
-XMRT   rcs   vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2
-XMRI   vbn   vcmi  rcs   rcs   sky130_fd_pr__pfet_01v8_lvt w=24  l=0.35 ad=3.48 as=3.48 pd=24   ps=24
-XMRC   vbn   vbnc  rn1   vssa  sky130_fd_pr__nfet_01v8_lvt w=20  l=1    ad=2.9  as=2.9  pd=20   ps=20   $ same current density as the main cascodes
-XMRN   rn1   vbn   vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=3    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2
+* CMFB reference: one side of the OTA at 3/40 scale, so that vbn is the gate
+* voltage at which the sinks carry exactly the pfet currents. XMRI runs at the
+* input pair's current density, which puts the tail units at the Vsd of the
+* real tail.
+XMRT   rcs   vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3 mult=3
+XMRI   vbn   vcmi  rcs   rcs   sky130_fd_pr__pfet_01v8_lvt w=20  l=0.35 ad=2.9  as=2.9  pd=20   ps=20
+XMRC   vbn   vbnc  rn1   vssa  sky130_fd_pr__nfet_01v8_lvt w=30  l=1    ad=4.35 as=4.35 pd=30   ps=30   $ same current density as the main cascodes
+XMRN   rn1   vbn   vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=3    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3 mult=3
 
 * ----------------------------------------------------------------------------
 * VCMI generator
@@ -41,7 +42,7 @@ XCV    vcmi  vssa  sky130_fd_pr__cap_mim_m3_1 w=20 l=20                         
 * ----------------------------------------------------------------------------
 * Input pair with its cascodes
 * ----------------------------------------------------------------------------
-XMT    cs    vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=40 mult=40 $ 400 uA nominal
+XMT    cs    vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=72 mult=72 $ 720 uA nominal
 XM1    d1    inp   cs    cs    sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 ad=34.8 as=34.8 pd=240 ps=240  $ 84 um2 for offset; a wider pair adds more input capacitance than gm
 XM2    d2    inn   cs    cs    sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 ad=34.8 as=34.8 pd=240 ps=240
 XM3    fn    vssa  d1    d1    sky130_fd_pr__pfet_01v8_lvt w=300 l=1    ad=43.5 as=43.5 pd=300  ps=300  $ gate at ground holds the pair near 0.3 V Vsd and lifts the fold-node resistance
@@ -50,8 +51,8 @@ XM4    fp    vssa  d2    d2    sky130_fd_pr__pfet_01v8_lvt w=300 l=1    ad=43.5 
 * ----------------------------------------------------------------------------
 * Folded cascode
 * ----------------------------------------------------------------------------
-XM5    fn    vcmfb vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=3    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=24 mult=24 $ whole sink under CMFB
-XM6    fp    vcmfb vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=3    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=24 mult=24
+XM5    fn    vcmfb vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=3    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=40 mult=40 $ whole sink under CMFB
+XM6    fp    vcmfb vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=3    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=40 mult=40
 XM7    outn  vbnc  fn    vssa  sky130_fd_pr__nfet_01v8_lvt w=40  l=1    ad=5.8  as=5.8  pd=40   ps=40
 XM8    outp  vbnc  fp    vssa  sky130_fd_pr__nfet_01v8_lvt w=40  l=1    ad=5.8  as=5.8  pd=40   ps=40
 XM9    sn    vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4 $ 40 uA folding current
@@ -64,20 +65,21 @@ XM12   outp  vbpc  sp    vdda  sky130_fd_pr__pfet_01v8     w=20  l=0.5  ad=2.9  
 * ----------------------------------------------------------------------------
 * CA senses the outputs continuously. Two CB sets alternate, one charged to
 * cmref - vbn while the other shares charge with CA, so that both phases see
-* the same load.
+* the same load. CB is four times CA, so that each phase removes about 80 %
+* of the error that power-up leaves on CA.
 XCAP   outp  vcmfb sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 XCAN   outn  vcmfb sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-XC1P   t1p   x1    sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-XC1N   t1n   x1    sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-XC2P   t2p   x2    sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-XC2N   t2n   x2    sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+XC1P   t1p   x1    sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XC1N   t1n   x1    sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XC2P   t2p   x2    sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XC2N   t2n   x2    sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * start-up clamp: the ramp leaves vcmfb near ground with the outputs at vdda,
-* and the small CB would take ten phases to lift the 2.5 pF of sink gates. The
+* and CB would take tens of phases to lift the 4 pF of sink gates. The
 * followers pull vcmfb up whenever an output is a threshold above it, which
 * never happens within the output swing.
-XMSUP  vdda  outp  vcmfb vssa  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSUN  vdda  outn  vcmfb vssa  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSUP  vdda  outp  vcmfb vssa  sky130_fd_pr__nfet_01v8     w=16  l=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMSUN  vdda  outn  vcmfb vssa  sky130_fd_pr__nfet_01v8     w=16  l=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * set 1, charged in phi1
 XS1A   t1p   phi1  cmref vssa  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal gate areas, so the n and p charges cancel
