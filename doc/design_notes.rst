@@ -45,11 +45,30 @@ The following failures were met on the OTA and the capacitor array.
    * - The ideal residue in the mdac bench was off by the reference drop.
      - The ladder's 78 uA flows through the bench reference's 10 ohm.
      - The bench takes the ideal residue from the measured reference.
-   * - Residue settling misses the specification's 0.25 % with the real fine flash (open).
-     - The fine flash loads each residue line with 2.2 to 2.3 pF, against 1.6 pF in the plan. About 15 fF
-       of switch junction on each sampler plate and the estimated wiring make the difference.
-     - None yet. Meeting the row needs about 13 MHz of loop bandwidth, an OTA near 1.7 mW, or a lighter
-       fine-flash input. The row stands in the pending list with its best figure.
+   * - Residue settling missed the specification's 0.25 % with the real fine flash (3.42 % at ss_hot).
+     - The settling was linear with tau of about 19 ns at ss_hot. Each input device adds 264 fF to its
+       summing node, so beta was 0.068, and the fine flash loads each residue line with 2.5 to 2.8 pF.
+     - Units of 50 fF (4.82 um square) with their input, top-plate and feedback switches doubled, and a
+       tail of 720 uA (72 units, sinks of 40 units). Tau is 11.1 to 11.5 ns at ss_hot, and the error is
+       0.082 % at ss_hot and 0.016 % at tt (mdac bench).
+   * - The residue swung 0.2 V the wrong way between phi2 and phi2d.
+     - Waveforms at ss_hot: when phi1 falls, the floating bottom plates jump by -51 mV on the low-input
+       side and +25 mV on the high-input side. Both channel charges grow with the input level, so no n/p
+       ratio cancels them, and the OTA amplifies the 31 mV difference once phi2 closes the loop.
+     - A half-size dummy n and p device on each bottom plate, gated by the opposite phase, takes the
+       channel charge back. The swing at phi2d is now 17 mV at ss_hot and 88 mV at ss_cold.
+   * - With the doubled units the tail kept about 0.27 V at ss_cold against a Vdsat of 0.25 V.
+     - Cf was reset to vcmi, so the outputs' common mode jumped by 85 mV at phi2.
+     - Cf is reset to vcm.
+   * - The residue drifted by 0.1 % at ss_cold during the amplify phase.
+     - The fine samplers lift the output common mode by about 0.1 V at each phi2, and the OTA's gain
+       follows the common mode.
+     - The switched CMFB capacitors are four times the sense capacitors (100 fF), so each phase removes
+       about 80 % of the error. The drift is 0.03 %. At 200 fF the settling grew to 0.19 % at ss_hot.
+   * - The common mode settled only by the 12th amplify phase after power-up.
+     - The small switched capacitors took many phases to lift 4 pF of sink gates.
+     - Start-up followers of 16/0.5 um and the larger switched capacitors. The start-up bench reads
+       settled by phase 8 at ss_cold, ss_hot and ff_cold.
 
 1.2 Comparator and ladder
 -------------------------
@@ -88,10 +107,31 @@ The following failures were met on the comparator, the ladder and the flashes.
    * - The taps were 5.6 mV off at the coarse strobe and 6.1 mV at the fine strobe.
      - 1 pF of MIM decoupling alone.
      - An lvt nfet gate of 80/5 um (about 3 pF) sits under each tap's MIM.
-   * - The fine taps still miss the plan's 1 mV at the fine strobe (3.2 to 3.3 mV, open).
-     - The sampler connection charge recovers slowly through the 6.4 kohm ladder.
-     - None yet. The error is about 0.13 LSB at the input. Closing it needs about three times the
-       decoupling area, a lower ladder resistance, or smaller reference switches.
+   * - The fine taps miss the plan's 1 mV at the fine strobe (2.7 to 3.8 mV, open).
+     - Tap waveforms at tt: the fine connection lifts the lower taps by about 2.4 mV and pulls the upper
+       ones down by up to 4 mV, and the charge must cross the ladder from one half to the other. The
+       middle of each half had not moved by the strobe, 4.75 ns later. The strobe's kick then decays
+       with about 120 ns.
+     - Attempt 2: the fine strobe waits 24 ns (ff_cold) to 36 ns (ss_cold) after phi1, which gives
+       1.59 mV at tt and 2.30 mV at ss_hot. The row stays in the pending list.
+   * - A 1.6 kohm ladder met the fine tap row (0.16 to 0.40 mV) but moved the ramp's end codes by 2 LSB.
+     - Its 309 uA through the bench reference's 10 ohm lowers Vr at the pins by 1.25 %, and every level
+       of the conversion is a fraction of Vr. Codes 4 and 16 read 2 and 14 at tt (ramp points bench).
+     - The ladder is back at 6.4 kohm.
+   * - The MDAC and the coarse flash sample 0.65 ns apart at ss_cold, 4.3 mV on a near-Nyquist sine
+       against the plan's 1 mV (open).
+     - Tracking bench: the comparator's top-plate gate at vcm barely conducts at ss_cold, so its top
+       plates lag by about 0.85 ns of RC while the MDAC's lag by 0.3 ns.
+     - None kept. A gate four times wider gave 2.85 mV. The tracking residues of 0.9 to 1.4 mV would
+       still exceed the line.
+   * - The MDAC's held samples of a near-Nyquist sine show HD3 of -55.9 dBc at ss_cold (open).
+     - The input gate spans 1.5 to 16.1 kohm over the input range at ss_cold, so its lag depends on the
+       level.
+     - None yet. The plan's remedy is bootstrapped input switches.
+   * - Each comparator made its own three phase complements, 276 devices in the converter.
+     - The cell was drawn for a bench of one comparator.
+     - One inverter a phase in each flash drives every complement line. Offsets without mismatch are
+       unchanged at tt and ss_cold, and the decision time moves by 7 ps. The comparator has 35 devices.
    * - Two fine comparators decided wrong for a residue of -490 mV in the overlap bench at tt.
      - Numerical, not the circuit. The overlap bench ran at ngspice's default reltol of 1e-3, at which
        the floating sampler plates drift (as in the comparator bench before). Comparator 1's plates stood
@@ -189,6 +229,31 @@ The following failures were in the benches and the simulation set-up.
        and 1 with 1 and 2 ns step bounds, and trtol 7 with reltol 1e-4, all read every code right.
      - The ramp keeps trtol 3 without bypass. The overlap bench, whose comparators decide on the same
        floating plates, holds reltol at 1e-4 as the comparator and taps benches do.
+   * - The ramp never used the range overlap. Every residue of codes 2, 6, ..., 254 was one of four
+       levels, and the nearest point lay 5.9 mV from a coarse threshold.
+     - The points were chosen for an even spread, not for the correction.
+     - Thirty points sit at the centres of codes 16k - 1 and 16k, 0.5 LSB from coarse threshold k, and
+       the bench records d1 and d2 of every point and prints overlap_uses. At tt the correction acted on
+       ten points and every code was right.
+   * - The ramp could not see an error below 0.5 LSB.
+     - A code-centre ramp reads only whole codes.
+     - The bench reads the residue at the fine sampling instant and prints its offset, gain error and
+       worst point referred to the input (residue_offset_lsb, residue_gain_error_pct, residue_worst_lsb).
+   * - The ramp ran at the default reltol, at which the overlap bench's floating plates had drifted.
+     - Not a fault of the ramp. Short decks of the six points beside coarse thresholds 1, 8 and 15 gave
+       the codes, latch counts and residues of reltol 1e-4 at tt and ss_hot, with every sampler plate
+       within 0.12 mV of the 1e-4 run before its strobe. The overlap bench has no XSPICE device and so
+       ran at ngspice's trtol of 7, while the ramp runs at 3, which may explain the difference; this was
+       not tested.
+     - The ramp keeps the default reltol and chgtol. chgtol = 1e-16 held the plates within 0.013 mV and
+       moved no decision, for 1.86 times the CPU.
+   * - An ideal source drove the CMFB node through a choke in the mdac and loop benches, and the OTA
+       offset was measured in a loop of E sources.
+     - A shortcut to a DC point for floating nodes.
+     - The mdac and ota_offset benches start from a 1 us supply ramp and measure after the start-up
+       bench's settled phase, with the OTA in its real capacitor feedback. The loop bench takes its DC
+       point from its own settled transient; the summing nodes and the CMFB node keep DC-only 1 GH
+       chokes to that point, which are open at every analysed frequency, and the deck says so.
 
 2. Run times
 ============

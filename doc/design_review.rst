@@ -116,3 +116,98 @@ Each was checked by the shortest run that shows it.
      - The settling bench had no true final value.
      - The mdac bench takes the final value from a second conversion of the same input and code with phi2 and phi2d held high for 300 ns.
      - The case held: with the true final value the residue misses 0.25 % at tt, ss_cold and ss_hot (1.27, 0.32 and 3.42 %). Still open and listed.
+
+3. Review of the first cut
+==========================
+
+The first cut was reviewed against its own runs, and the plan's sections 4 and 5 were revised after it. The
+revision itself was read by one reviewer by arithmetic (DR-13 to DR-16). Each case below names the run that
+covers it. Runs are single benches at one corner (`signoff sim`) on the schematic, with the netlists of this
+revision unless a case says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 28 32
+
+   * - id
+     - failing case
+     - severity
+     - fix as built
+     - test or run, result
+   * - RV-01
+     - Residue settling was linear and slow (tau about 19 ns at ss_hot), from 264 fF of input-pair gate on
+       each summing node and 2.5 to 2.8 pF of fine-flash load on each residue line.
+     - serious
+     - Units of 50 fF, tail of 720 uA with sinks of 40 units, CMFB replica at the tail's current density,
+       input, top-plate and feedback switches doubled with the units.
+     - mdac bench: 0.082 % and gain 7.965 at ss_hot, 0.016 % and 7.978 at tt (rows mdac_settling and
+       mdac_gain met there); loop bench: 84.7 to 89.9 deg at every corner; ss_cold and ff_cold of the mdac
+       bench in the sign-off run
+   * - RV-02
+     - The residue swung 0.22 V the wrong way between phi2 and phi2d.
+     - serious
+     - Half-size dummy devices on each bottom plate take back the input switches' channel charge when phi1
+       falls; the waveforms showed that charge, not the OTA, as the cause.
+     - mdac bench waveforms: 17 mV at phi2d at ss_hot, 88 mV at ss_cold
+   * - RV-03
+     - The whole-converter ramp never used the range overlap.
+     - serious
+     - Thirty of the 64 points at the centres of codes 16k - 1 and 16k; d1 and d2 of every point recorded;
+       overlap_uses printed.
+     - ramp bench at tt (netlists before the residue amplifier's change): 0 LSB, the overlap acted on ten
+       points; two halves at ss_cold: 0 LSB, fourteen points
+   * - RV-04
+     - The ramp ran at the default reltol, which had let floating sampler plates drift in the overlap bench.
+     - serious
+     - Default reltol and chgtol kept, after short decks of the points beside coarse thresholds 1, 8 and 15
+       gave the codes of reltol 1e-4.
+     - ramp points bench at tt and ss_hot: same codes, latch counts and residues as reltol 1e-4, plates
+       within 0.12 mV; ss_cold and ff_cold not compared
+   * - RV-05
+     - The ramp could not see an error below 0.5 LSB.
+     - serious
+     - The ramp prints the residue path's offset, gain error and worst point referred to the input, and
+       the reference's input resistance.
+     - ramp bench at tt: offset -0.0002 LSB, gain error -0.40 %, worst 0.056 LSB, 6.20 kohm
+   * - RV-06
+     - Ideal elements drove an internal node of the OTA in three benches.
+     - serious
+     - The mdac and ota_offset benches start from a supply ramp with the OTA in its capacitor feedback;
+       the loop bench takes its DC point from a settled transient and keeps DC-only chokes to it, stated
+       in the deck.
+     - mdac, ota_offset (1.49 mV sigma, 30 samples, tt) and loop benches at the corners above
+   * - RV-07
+     - The main job exited 2 on a fresh clone while the model row is not measured.
+     - minor
+     - The README says what `make ramp` prints and how it exits until the model lands.
+     - README
+   * - RV-08
+     - The near-Nyquist sine read 2 LSB at ss_cold.
+     - minor
+     - Tracking bench built. It shows the MDAC sampling about 0.95 ns before the phi1e crossing at ss_cold,
+       where the sine bench reads the input, so most of the error is the bench's reading instant.
+     - tracking bench at ss_cold (25 fF units): aperture skew 4.3 mV and HD3 -55.9 dBc, both unmet and
+       listed; sine at tt: 1 LSB
+   * - DR-13
+     - The MDAC samples later than the coarse flash once its units are doubled.
+     - serious
+     - The MDAC's input and top-plate switches scale with the units.
+     - tracking bench at ss_cold: the coarse sampler, not the MDAC, is the later path (0.65 ns, 4.3 mV with
+       25 fF units), because of the comparator's top-plate gate; unmet and listed (aperture_skew)
+   * - DR-14
+     - The simulation budget was half of what the first cut measured.
+     - serious
+     - Body resistances off in the ramp (1.24 times), one power-up (14 % less), 264 fewer comparator devices.
+     - ramp at tt: 48 CPU minutes against 30; the whole sign-off's CPU time is recorded in the design
+       notes; unmet and listed (ramp_run_time)
+   * - DR-15
+     - Points beside the coarse thresholds rarely reach the correction without mismatch.
+     - moderate
+     - The mismatch ramp (three fixed seeds at tt) is a make target outside CI.
+     - make mismatch-ramp: not run on these netlists (pending: mismatch_ramp)
+   * - DR-16
+     - The power table was out of date.
+     - minor
+     - Power budget of 1.7 mW with the OTA at 1.5 mW.
+     - OTA alone at tt: 1.525 mW from a DC run; the converter's power_mw comes from the ramp of the
+       sign-off run

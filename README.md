@@ -81,6 +81,11 @@ the typical corner:
 make ramp
 ```
 
+It prints the ramp's figures (max_error_lsb, power_mw, overlap_uses and the residue path's offset, gain
+error and worst point) and one line a row. Until the real-number model lands, the row model_agreement has
+no figure, so `make ramp` reports it as not measured and exits with status 2 even when every other row of
+the ramp is met.
+
 The second runs the tests, the Python tests and the whole sign-off of every configuration in `signoff/`:
 
 ```
@@ -88,12 +93,18 @@ make test
 ```
 
 Both build the Icarus image of the logic first. `make sim BENCH=mdac CORNER=ss_cold` runs one bench at
-one corner, and `make sine CORNER=ss_hot` runs the near-Nyquist sine through the whole converter, which is
-kept out of CI for its run time. `make plots` redraws the datasheet's ramp plot from the last `make ramp`
-(it needs matplotlib). `.ci/run` installs the Python packages of `requirements.txt` and runs `make test`.
-The whole sign-off holds about 500 CPU minutes: a whole `.ci/run` on a fresh clone took 72 minutes on eight
-cores, more than twice the 30 minutes aimed at, because the transistor ramp needs 55 to 92 CPU minutes a
-corner; it runs as two halves side by side (design notes, section 2).
+one corner. The longer runs are kept out of CI for their run time, and their results are recorded in the
+design notes, failures too:
+
+| target | what it runs |
+|---|---|
+| `make sine CORNER=ss_hot` | 16 samples of a -1 dBFS near-Nyquist sine through the whole converter |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges (`sweeps/sweeps.toml`) |
+| `make mismatch-ramp` | the transistor ramp with three fixed mismatch seeds at tt |
+| `make ramp-points NAME=... POINTS=...` | short decks of chosen ramp points, to compare simulator settings |
+
+`make plots` redraws the datasheet's ramp plot from the last `make ramp` (it needs matplotlib). `.ci/run`
+installs the Python packages of `requirements.txt` and runs `make test`. CI_TIME_SENTENCE
 
 ## Layout of the repository
 
