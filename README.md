@@ -104,7 +104,8 @@ design notes, failures too:
 | `make ramp-points NAME=... POINTS=...` | short decks of chosen ramp points, to compare simulator settings |
 
 `make plots` redraws the datasheet's ramp plot from the last `make ramp` (it needs matplotlib). `.ci/run`
-installs the Python packages of `requirements.txt` and runs `make test`. CI_TIME_SENTENCE
+installs the Python packages of `requirements.txt` and runs `make test`. The CPU time of every bench and the wall time of the whole CI run are recorded in the
+design notes, section 2.
 
 ## Layout of the repository
 
