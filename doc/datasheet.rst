@@ -104,8 +104,12 @@ rises, and the residue is sampled by the fine flash on the falling edge of phi2e
 thermometer is registered on the falling clk edge, and the code register takes it with the fine latches on
 the next rising edge, which gives exactly one cycle of latency.
 
-The edges measured by the clocks bench are listed in the following table (times after the clk edge that
-starts them, in ns).
+The fine strobe clkf waits about 24 ns (ff_cold) to 36 ns (ss_cold) after phi1 rises, so that the ladder
+taps recover from the fine samplers' connection before the fine comparators decide. The fine decision is
+latched about 140 ns after clk rises at ss_cold, 60 ns before the code register's edge.
+
+The edges measured by the clocks bench on the first cut, before the fine strobe was delayed, are listed
+in the following table (times after the clk edge that starts them, in ns).
 
 .. list-table::
    :header-rows: 1
@@ -134,32 +138,60 @@ starts them, in ns).
 ===========
 
 After the supplies reach their level the common-mode feedback needs several clock cycles to settle. The
-start-up bench shows the output common mode within 5 mV by the 12th amplify phase at ss_cold. The first 12
-conversions after the start of a 1 us supply ramp are invalid, and every bench of the whole converter drops
-them.
+start-up bench shows the output common mode within 5 mV by the 8th amplify phase at every corner (startup
+bench, each corner, schematic). The first 8 conversions after the start of a 1 us supply ramp are
+invalid. The benches of the whole converter drop the first 12.
 
 7. Performance
 ==============
 
-The transfer of the transistor ramp at tt is shown below. Every one of the 64 points, at the centres of
-codes 2, 6, ..., 254, converts to its ideal code.
+The ramp converts 64 held inputs from one power-up. Thirty of them lie 0.5 LSB from a coarse threshold,
+where a small comparator offset makes the range overlap correct the coarse decision, and the rest are
+spread over the full scale. The transfer plot below comes from the first cut's ramp at codes 2, 6, ...,
+254 (ramp bench, tt, schematic), on which every point converted to its ideal code.
 
 .. image:: ramp_tt.png
 
-The results of every row, with the run that made each, are listed in the table of the README. The power
-is 1.077 mW at tt (ramp bench, tt, schematic), of which the OTA with its bias and CMFB takes about
-0.95 mW. The figures that the specification requires and this first cut misses are the residue settling
-(3.42 % at ss_hot against 0.25 %) and, from the same cause, the residue gain at ss_hot (7.865 against 7.92
-to 8.08). Both come from the fine flash, which loads each residue line with 2.2 to 2.3 pF rather than the
-1.6 pF of the budget. The residue error that this leaves is at most 0.18 of a fine step, so the code
-error of the ramp stays at 0 LSB.
+The results of every row, with the run that made each, are listed in the table of the README. The
+residue path and the reference are characterized by the figures below, all from the ramp bench at tt on
+the schematic of the first cut (before the residue amplifier, comparator and clock changes of this
+revision).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - figure
+     - value
+     - unit
+   * - points corrected by the range overlap
+     - 10 of 64
+     -
+   * - residue offset, referred to the input
+     - -0.0002
+     - LSB
+   * - residue gain error
+     - -0.40
+     - %
+   * - worst residue error, referred to the input
+     - 0.056
+     - LSB
+   * - reference current from vrefp
+     - 80.4
+     - uA
+   * - reference input resistance (Vr over that current)
+     - 6.20
+     - kohm
+
+The OTA with its bias and CMFB draws 1.525 mW at tt (operating point of the OTA alone). The converter's
+power comes from the ramp of the sign-off run and is listed in the README.
 
 8. Noise
 ========
 
 ngspice has no periodic noise analysis, so the noise of this clocked circuit is an estimate. It is the
 root sum of squares of the lines below, from .noise of the amplify phase and of the ladder, plus the
-sampled kT/C of the capacitances in the netlist (noise bench, tt, schematic).
+sampled kT/C of the capacitances in the netlist (noise bench, tt, schematic, 50 fF units).
 
 .. list-table::
    :header-rows: 1
@@ -169,11 +201,11 @@ sampled kT/C of the capacitances in the netlist (noise bench, tt, schematic).
      - 27 C (uV rms)
      - 85 C (uV rms)
    * - MDAC sampled kT/C, summing-node capacitance weighed in the netlist
-     - 191.9
-     - 213.7
+     - 125.9
+     - 139.2
    * - amplify phase (OTA and switches), divided by 8
-     - 47.0
-     - 50.3
+     - 43.2
+     - 45.8
    * - fine sampler kT/C, divided by 8
      - 51.2
      - 56.0
@@ -181,10 +213,9 @@ sampled kT/C of the capacitances in the netlist (noise bench, tt, schematic).
      - 5.8
      - 6.4
    * - total
-     - 204.2
-     - 226.6
+     - 142.8
+     - 157.0
 
-The StrongARM's own noise is not yet in the estimate. The summing node weighs 715 fF at the sampling
-instant (401 fF of sampling units, 50 fF of Cf, the rest the OTA's input pair and the switches), so the
-MDAC's kT/C line sits at the budget's 190 uV.
-
+The StrongARM's own noise is not yet in the estimate. The amplify-phase line is computed at an operating
+point whose output common mode sits 172 to 215 mV above vcm, because the bench holds no DC level on the
+CMFB node. Both items stand in the pending list.
