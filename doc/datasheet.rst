@@ -153,38 +153,60 @@ spread over the full scale. The transfer plot below comes from the first cut's r
 .. image:: ramp_tt.png
 
 The results of every row, with the run that made each, are listed in the table of the README. The
-residue path and the reference are characterized by the figures below, all from the ramp bench at tt on
-the schematic of the first cut (before the residue amplifier, comparator and clock changes of this
-revision).
+residue path and the reference are characterized by the figures below, from the ramp bench in the whole
+CI run of this revision on the schematic.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 15 15 15 15
 
    * - figure
-     - value
-     - unit
-   * - points corrected by the range overlap
-     - 10 of 64
-     -
-   * - residue offset, referred to the input
-     - -0.0002
-     - LSB
-   * - residue gain error
-     - -0.40
-     - %
-   * - worst residue error, referred to the input
-     - 0.056
-     - LSB
-   * - reference current from vrefp
-     - 80.4
-     - uA
-   * - reference input resistance (Vr over that current)
-     - 6.20
-     - kohm
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - points corrected by the range overlap, of 64
+     - 10
+     - 14
+     - 1
+     - 10
+   * - residue offset, referred to the input (LSB)
+     - 0.0002
+     - -0.0001
+     - -0.0003
+     - 0.0000
+   * - residue gain error (%)
+     - -0.17
+     - 0.29
+     - -0.32
+     - -0.18
+   * - worst residue error, referred to the input (LSB)
+     - 0.016
+     - 0.034
+     - 0.040
+     - 0.029
+   * - reference current from vrefp (uA)
+     - 80.9
+     - 73.1
+     - 70.4
+     - 95.1
+   * - reference input resistance, Vr over that current (kohm)
+     - 6.16
+     - 6.82
+     - 7.08
+     - 5.24
+   * - power while converting, bench reference excluded (mW)
+     - 1.671
+     - 1.385
+     - 1.463
+     - 1.870
 
-The OTA with its bias and CMFB draws 1.525 mW at tt (operating point of the OTA alone). The converter's
-power comes from the ramp of the sign-off run and is listed in the README.
+The power row of the specification is stated at tt. The OTA with its bias and CMFB draws 1.525 mW there
+(operating point of the OTA alone). The reference current flows through the bench reference's source
+resistance (10 ohm a pin in the benches), which lowers Vr at the pins. At ff_cold the ladder's low
+resistance corner draws 95 uA, and the end codes 1, 4, 251 and 254 read one LSB outward while their
+residues are within 0.02 LSB. The application should drive the reference pins from a source of a few ohms
+at most.
 
 8. Noise
 ========

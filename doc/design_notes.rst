@@ -128,6 +128,17 @@ The following failures were met on the comparator, the ladder and the flashes.
      - The input gate spans 1.5 to 16.1 kohm over the input range at ss_cold, so its lag depends on the
        level.
      - None yet. The plan's remedy is bootstrapped input switches.
+   * - The ramp at tt read codes 84, 196 and 219 one LSB off, each with d2 one off and a residue within
+       0.3 mV of its ideal value (open).
+     - Not found yet. A short deck of codes 80, 84, 192, 196, 212 and 219 in the ramp's order (ramp points
+       bench, tt) read code 219 as 220. Comparator 20's plates stood +2.6 mV the right way 0.2 ns before
+       its strobe, and it fired the wrong way. The comparators that decided right held 4.5 mV or more, and
+       code 84 flipped between runs with about 4.5 mV. The fine comparators therefore need 3 to 5 mV at
+       their plates in the converter. The later fine strobe and the shared complement drivers are the
+       changes of this revision that the comparator bench does not see, because that bench still strobes
+       5 ns after its compare phase.
+     - None yet. The ramp row holds (1 LSB at tt and ff_cold, 0 LSB at ss_cold and ss_hot), with no
+       margin left at tt.
    * - Each comparator made its own three phase complements, 276 devices in the converter.
      - The cell was drawn for a bench of one comparator.
      - One inverter a phase in each flash drives every complement line. Offsets without mismatch are
@@ -258,93 +269,93 @@ The following failures were in the benches and the simulation set-up.
 2. Run times
 ============
 
-The CPU time of every bench at every corner is listed below, in seconds on one thread, as reported for
-the whole `signoff sim signoff/adc.toml BENCH --corner CORNER` command (the ramp and sine benches report
-their ngspice time as cpu_s). The machine ran six to nine simulations at once on eight cores, so the
-figures are higher than on an idle machine. Mismatch benches give the total of their 30 samples.
+The CPU time of every bench of this revision is listed below, in seconds on one thread. The ramp and
+overlap figures are the cpu_s that those command benches printed in the whole CI run on a fresh clone
+(eight cores, eight to ten simulations at once). The other figures come from single runs of
+`signoff sim signoff/adc.toml BENCH --corner CORNER`, timed as whole commands while six to eight other
+simulations ran, on the residue amplifier of this revision. Mismatch benches give the total of their 30
+samples. A dash marks a corner at which no timed run was made.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 24 19 19 19 19
 
    * - bench
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
-   * - ramp, two halves side by side
-     - 3455
-     - 5535
-     - 3282
-     - 5302
-   * - sine (outside CI)
-     - 1051
-     - 1531
-     - 1009
-     - 1537
+   * - ramp, one power-up, body resistances off
+     - 2641
+     - 2698
+     - 2553
+     - 3809
    * - overlap
-     - 979
-     - 841
-     - 1076
-     - 1034
-   * - mdac
-     - 268
-     - 285
-     - 314
-     - 596
+     - 987
+     - 917
+     - 958
+     - 1088
+   * - mdac (2.6 us from a supply ramp)
+     - 736
+     - -
+     - 656
+     - -
    * - loop
-     - 89
-     - 94
-     - 30
-     - 231
+     - 347
+     - 328
+     - 313
+     - 613
    * - startup
-     - 443
-     - 524
-     - 474
-     - 499
+     - -
+     - 631
+     - 550
+     - 708
    * - comparator, 30 samples
-     - 534
-     - 542 (wall, one run at a time)
-     - 523 (wall, one run at a time)
-     - 603 (wall, one run at a time)
+     - 665
+     - 615
+     - -
+     - -
    * - taps
-     - 164
-     - 183
-     - 182
-     - 192
+     - 237
+     - 266
+     - 211
+     - 284
+   * - tracking
+     - 860
+     - 993
+     - -
+     - -
    * - clocks
-     - 31
-     - 29
-     - 32
-     - 36
-   * - cosim
-     - 34
-     - 29
-     - 29
-     - 31
-   * - noise (27 C and 85 C)
+     - -
+     - 49
+     - -
      - 46
+   * - cosim
+     - -
+     - 55
+     - -
+     - 66
+   * - noise (27 C and 85 C)
+     - 70
      - not in a row
      - not in a row
      - not in a row
    * - ota_offset, 30 samples
-     - 16
+     - 984
      - not in a row
      - not in a row
      - not in a row
 
-The ramp and overlap figures come from the runs made with the benches as committed (ramp: trtol 3, two
-halves side by side; overlap: reltol 1e-4), ten to eleven simulations at once on eight cores. The ramp's
-cpu_s is the sum of both halves. The sine runs in one deck at trtol 3.
+The whole sign-off holds about 490 CPU minutes by these figures: the four ramps 195, the overlap bench 66,
+the residue amplifier's benches with the planted fault's four mdac reruns about 165, the rest about 65.
+That is twice the plan's 240, so CI cannot land within 120 minutes on a machine of two cores. On the eight
+cores of this machine the whole CI run on a fresh clone took 84 minutes (5018 s). The mdac, loop and ota_offset benches became
+dearer because they now start from a supply ramp or a settled transient instead of an ideal servo.
 
-The transistor ramp misses the plan's 15 minutes on one thread at the slowest corner: it takes 55 to 92
-CPU minutes a corner, so each half runs 27 to 46 minutes. The netlist holds about 2,560 transistors (13,785
-equations) against the 1,800 of the plan, three quarters of them in the 46 comparators, and each Newton
-iteration costs about 18 ms. With the time-step tolerance at 3, a half takes about 20,000 timepoints at
-tt and 23,000 at ff_cold, with 4.8 and 6.6 iterations each. The first CI run, with trtol forced to 1 by the
-XSPICE devices, did not finish within its 120 minutes. With the benches as committed the whole sign-off
-holds about 500 CPU minutes (the ramps 293, the overlap bench 65, the planted fault's four mdac reruns 24).
-A whole .ci/run on a fresh clone with an empty HOME took 72 minutes on the eight cores of this machine,
-more than twice CI's 30-minute aim, with the ramps at ss_cold and ff_cold as the critical path; that run
-ended on the six reason-less rows above, which were mended after it. On fewer cores it takes longer in proportion. Closing the gap needs fewer
-devices in the comparators, whose 41 devices each make three quarters of the netlist.
+The ramp costs about 37 CPU seconds a conversion: at tt on the first cut's netlists it took 446 timepoints
+and 2,070 Newton iterations a conversion, at 18 ms an iteration. Three levers were taken, each shown to
+give the same codes on short decks at tt: the body resistances off (1.24 times), one power-up in place of
+two halves (14 % fewer conversions), and 264 fewer comparator devices (2,320 MOSFETs with the 64 dummy
+devices of the capacitor array, against 2,520). The start-up bench now settles by the 8th phase at every
+corner, so the ramp could drop 8 conversions in place of 12; that is not yet done. ramp_run_time stays in
+the pending list with these figures.

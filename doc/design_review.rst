@@ -141,8 +141,8 @@ revision unless a case says otherwise.
      - Units of 50 fF, tail of 720 uA with sinks of 40 units, CMFB replica at the tail's current density,
        input, top-plate and feedback switches doubled with the units.
      - mdac bench: 0.082 % and gain 7.965 at ss_hot, 0.016 % and 7.978 at tt (rows mdac_settling and
-       mdac_gain met there); loop bench: 84.7 to 89.9 deg at every corner; ss_cold and ff_cold of the mdac
-       bench in the sign-off run
+       mdac_gain met there), 0.004 % and 7.982 at ss_cold, 0.019 % and 7.978 at ff_cold (CI run); loop
+       bench: 84.7 to 89.9 deg at every corner
    * - RV-02
      - The residue swung 0.22 V the wrong way between phi2 and phi2d.
      - serious
@@ -154,8 +154,9 @@ revision unless a case says otherwise.
      - serious
      - Thirty of the 64 points at the centres of codes 16k - 1 and 16k; d1 and d2 of every point recorded;
        overlap_uses printed.
-     - ramp bench at tt (netlists before the residue amplifier's change): 0 LSB, the overlap acted on ten
-       points; two halves at ss_cold: 0 LSB, fourteen points
+     - ramp bench in the CI run: the overlap acted on 10, 14, 1 and 10 points at tt, ss_cold, ss_hot and
+       ff_cold, and every such point was corrected; the worst code error is 1 LSB at tt and ff_cold, from
+       other points (design notes)
    * - RV-04
      - The ramp ran at the default reltol, which had let floating sampler plates drift in the overlap bench.
      - serious
@@ -168,14 +169,15 @@ revision unless a case says otherwise.
      - serious
      - The ramp prints the residue path's offset, gain error and worst point referred to the input, and
        the reference's input resistance.
-     - ramp bench at tt: offset -0.0002 LSB, gain error -0.40 %, worst 0.056 LSB, 6.20 kohm
+     - ramp bench in the CI run: offset within 0.0003 LSB, gain error -0.32 to +0.29 %, worst 0.040 LSB,
+       reference input resistance 5.24 to 7.08 kohm over the corners
    * - RV-06
      - Ideal elements drove an internal node of the OTA in three benches.
      - serious
      - The mdac and ota_offset benches start from a supply ramp with the OTA in its capacitor feedback;
        the loop bench takes its DC point from a settled transient and keeps DC-only chokes to it, stated
        in the deck.
-     - mdac, ota_offset (1.49 mV sigma, 30 samples, tt) and loop benches at the corners above
+     - mdac and loop benches at every corner and ota_offset at tt (1.49 mV sigma, 30 samples), CI run
    * - RV-07
      - The main job exited 2 on a fresh clone while the model row is not measured.
      - minor
@@ -198,8 +200,8 @@ revision unless a case says otherwise.
      - The simulation budget was half of what the first cut measured.
      - serious
      - Body resistances off in the ramp (1.24 times), one power-up (14 % less), 264 fewer comparator devices.
-     - ramp at tt: 48 CPU minutes against 30; the whole sign-off's CPU time is recorded in the design
-       notes; unmet and listed (ramp_run_time)
+     - ramp in the CI run: 42 to 63 CPU minutes a corner against 30; the whole sign-off about 490 CPU
+       minutes against 240 (design notes); unmet and listed (ramp_run_time)
    * - DR-15
      - Points beside the coarse thresholds rarely reach the correction without mismatch.
      - moderate
@@ -209,5 +211,4 @@ revision unless a case says otherwise.
      - The power table was out of date.
      - minor
      - Power budget of 1.7 mW with the OTA at 1.5 mW.
-     - OTA alone at tt: 1.525 mW from a DC run; the converter's power_mw comes from the ramp of the
-       sign-off run
+     - ramp bench in the CI run: 1.671 mW at tt (the OTA alone 1.525 mW from a DC run)

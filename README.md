@@ -24,47 +24,50 @@ PDK, and the correction logic is SystemVerilog that runs inside ngspice through 
 ## Results
 
 The table gives the worst figure of each row over the four corners (tt; ss_cold and ss_hot at 1.62 V,
--40 C and 85 C; ff_cold at 1.98 V, -40 C). Every figure comes from the schematic (SPICE netlists with
-junction areas and estimated wire loads), since no block is drawn yet. Each was printed by
-`signoff sim signoff/adc.toml BENCH --corner CORNER` on the netlists of this commit, and the run names the
-bench and the corner of the worst figure. The ramp, overlap and sine figures come from the benches as
-committed (see the design notes for their simulator settings).
+-40 C and 85 C; ff_cold at 1.98 V, -40 C) with its margin to the limit. Every figure comes from the
+schematic (SPICE netlists with junction areas and estimated wire loads), since no block is drawn yet, and
+was printed by the whole CI run of `make test` on a fresh clone of this revision (run `ci`, with the
+corner of the worst figure). Only `SIGNOFF PASS` is signed off; that run ended in `SIGNOFF OPEN`.
 
-| row | limit | worst figure | status | run |
-|---|---|---|---|---|
-| ramp_typical: 64-point ramp, worst code error | at most 1 LSB | 0 LSB | met | ramp, tt, schematic |
-| ramp: the same at every corner | at most 1 LSB | 1 LSB | met (0 LSB at tt, ss_cold and ss_hot) | ramp, ff_cold (code 2 read as 1), schematic |
-| power while converting, bench reference excluded | at most 2 mW | 1.077 mW | met | ramp, tt, schematic |
-| model_agreement | at most 1 LSB | not built | pending | the real-number model does not exist yet |
-| mdac_gain: closed-loop residue gain | 7.92 to 8.08 | 7.865 | unmet | mdac, ss_hot, schematic |
-| mdac_settling: error 90 ns into the amplify phase | at most 0.25 % | 3.42 % | unmet | mdac, ss_hot, schematic |
-| ota_phase_margin: differential loop | at least 60 deg | 86.8 deg | met | loop, ff_cold, schematic |
-| cm_phase_margin: common-mode loop, lower of both phases | at least 45 deg | 71.7 deg | met | loop, ss_cold, schematic |
-| cmfb_startup: CM error at the 16th amplify phase | at most 20 mV | 8.4 mV | met | startup, ff_cold, schematic |
-| fine_offset_sigma: 30 mismatch samples | at most 5 mV | 4.25 mV | met | comparator, ff_cold, schematic |
-| noise: input-referred estimate | at most 300 uV rms | 226.6 uV rms | met | noise, tt at 85 C, schematic |
-| sndr, sfdr (stretch): model | 46 dB, 60 dB | not built | pending | the real-number model does not exist yet |
-| logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | 0, 0, 0, 0 ns, 0 ns | not built | pending | the model bench and the flow script do not exist yet |
+| row | limit | worst figure | margin | status | run |
+|---|---|---|---|---|---|
+| ramp_typical: 64-point ramp, worst code error | at most 1 LSB | 1 LSB | 0 | met | ci, tt (codes 84, 196, 219 one off) |
+| ramp: the same at every corner | at most 1 LSB | 1 LSB | 0 | met (0 LSB at ss_cold and ss_hot) | ci, tt and ff_cold (end codes) |
+| power while converting, bench reference excluded | at most 2 mW | 1.671 mW | 0.329 mW | met | ci, tt |
+| model_agreement | at most 1 LSB | not built | | pending | the real-number model does not exist yet |
+| mdac_gain: closed-loop residue gain | 7.92 to 8.08 | 7.965 | 0.045 | met | ci, ss_hot |
+| mdac_settling: error 90 ns into the amplify phase | at most 0.25 % | 0.082 % | 0.168 % | met | ci, ss_hot |
+| ota_phase_margin: differential loop | at least 60 deg | 84.7 deg | 24.7 deg | met | ci, ff_cold |
+| cm_phase_margin: common-mode loop, lower of both phases | at least 45 deg | 49.4 deg | 4.4 deg | met | ci, ss_cold (phi1) |
+| cmfb_startup: CM error at the 16th amplify phase | at most 20 mV | 1.43 mV | 18.6 mV | met | ci, ff_cold |
+| fine_offset_sigma: 30 mismatch samples | at most 5 mV | 3.22 mV | 1.78 mV | met | ci, tt |
+| noise: input-referred estimate | at most 300 uV rms | 157.0 uV rms | 143 uV | met | ci, tt at 85 C |
+| sndr, sfdr (stretch): model | 46 dB, 60 dB | not built | | pending | the real-number model does not exist yet |
+| logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | 0, 0, 0, 0 ns, 0 ns | not built | | pending | the model bench and the flow script do not exist yet |
 
-The project's own rows, from the plan's review, are listed below in the same way.
+The project's own rows, from the reviews of the plan and of the first cut, are listed below in the same
+way.
 
-| row | limit | worst figure | status | run |
-|---|---|---|---|---|
-| residue_accuracy: residue error in fine steps | at most 0.5 | 0.18 | met | mdac, ss_hot, schematic |
-| overlap_absorbed: coarse decision one segment off | at most 1 LSB | 0 LSB | met | overlap, every corner, schematic |
-| ota_phase_margin_design | at least 70 deg at the slow corners | 87.6 deg | met | loop, ss_hot, schematic |
-| ota_offset_sigma: OTA input, 30 samples | at most 2 mV | 1.72 mV | met | ota_offset, tt, schematic |
-| comparator offset sigma at j = 1 and j = 31 | at most 5 mV | 3.53 mV (j = 1) | met | comparator, ff_cold, schematic |
-| coarse_tap_error at the coarse strobe | at most 3 mV | 2.18 mV | met | taps, ss_cold, schematic |
-| fine_tap_error at the fine strobe | at most 1 mV | 3.77 mV | unmet | taps, ss_hot, schematic |
-| coarse and fine decisions with the real ladder | 0 wrong | 0 | met | taps, every corner, schematic |
-| clock rules: phi1e lead, non-overlap, clkc, clkf, tracking | 0.3, 0.5, 2.5, 5, 95 ns | 0.39, 0.73, 2.77, 5.60, 98.3 ns | met | clocks, ff_cold (ss_cold for tracking), schematic |
-| logic_in_ngspice: RTL in d_cosim, code errors | 0 | 0 | met | cosim, every corner, schematic |
-| near-Nyquist sine, 16 samples (make sine, outside CI) | at most 1 LSB | 2 LSB | unmet at ss_cold, met at tt, ss_hot and ff_cold | sine, ss_cold, schematic |
+| row | limit | worst figure | margin | status | run |
+|---|---|---|---|---|---|
+| residue_accuracy: residue error in fine steps | at most 0.5 | 0.030 | 0.470 | met | ci, ss_hot |
+| overlap_absorbed: coarse decision one segment off | at most 1 LSB | 0 LSB | 1 LSB | met | ci, every corner |
+| ota_phase_margin_design | at least 70 deg at the slow corners | 87.0 deg | 17.0 deg | met | ci, ss_hot |
+| ota_offset_sigma: OTA input, 30 samples | at most 2 mV | 1.49 mV | 0.51 mV | met | ci, tt |
+| comparator offset sigma at j = 1 and j = 31 | at most 5 mV | 3.45 mV (j = 1) | 1.55 mV | met | ci, tt |
+| coarse_tap_error at the coarse strobe | at most 3 mV | 2.25 mV | 0.75 mV | met | ci, ss_cold |
+| fine_tap_error at the fine strobe | at most 1 mV | 2.30 mV | -1.30 mV | unmet, attempt 2 of 3 | ci, ss_hot |
+| coarse and fine decisions with the real ladder | 0 wrong | 0 | 0 | met | ci, every corner |
+| aperture_skew: MDAC against coarse sampler | at most 1 mV | 5.35 mV | -4.35 mV | unmet, attempt 1 of 3 | ci, ss_cold |
+| tracking_hd3: MDAC held samples | at most -60 dBc | -58.4 dBc | -1.6 dB | unmet, attempt 1 of 3 | ci, ss_cold |
+| clock rules: phi1e lead, non-overlap, clkc, clkf, tracking | 0.3, 0.5, 2.5, 5, 95 ns | 0.39, 0.73, 2.77, 24.2, 98.3 ns | 0.09 ns least | met | ci, ff_cold (ss_cold for tracking) |
+| logic_in_ngspice: RTL in d_cosim, code errors | 0 | 0 | 0 | met | ci, every corner |
+| near-Nyquist sine, 16 samples (make sine, outside CI) | at most 1 LSB | 2 LSB with the first cut | | unmet at ss_cold, not rerun | sine, ss_cold, first cut |
 
-Every item that these runs saw fail stands in `signoff/pending`. The figures above come from the
-single-bench runs; a whole sign-off run gave the same ramp, power and overlap figures, and its only other
-failures were six rows that lacked a reason for having no vdd pin, mended since (design notes).
+The ramp also prints the residue path's analog error referred to the input. Over the four corners of the
+CI run the residue offset is within 0.0003 LSB, its gain error within -0.32 to +0.29 %, and its worst
+point 0.040 LSB. The overlap corrected 10, 14, 1 and 10 of the 64 points at tt, ss_cold, ss_hot and
+ff_cold. Every item that failed stands in `signoff/pending`, with its reason.
 
 ## Set-up and use
 
