@@ -258,6 +258,10 @@ The following failures were in the benches and the simulation set-up.
        not tested.
      - The ramp keeps the default reltol and chgtol. chgtol = 1e-16 held the plates within 0.013 mV and
        moved no decision, for 1.86 times the CPU.
+   * - The new tracking bench ties the CMFB node to an E source through a 1 MH choke (open).
+     - It was written from the first cut's mdac bench, before that bench dropped the servo.
+     - None yet. The bench must start from a supply ramp and measure after the start-up bench's settled
+       phase, as the mdac bench does. It stands in the pending list.
    * - An ideal source drove the CMFB node through a choke in the mdac and loop benches, and the OTA
        offset was measured in a loop of E sources.
      - A shortcut to a DC point for floating nodes.
