@@ -8,22 +8,26 @@ tracking: switch resistance, tracking transient and aperture of the MDAC and coa
 * ----------------------------------------------------------------------------
 * Supplies, reference and bias
 * ----------------------------------------------------------------------------
-Vdda     vdda     0  {vdd}
-Vddd     vddd     0  {vddd}
+* The operating-point sweep below sees the dc value of 1; the transient
+* starts from zero and ramps the supplies over 1 us.
+Vramp    ramp     0  dc 1 pwl(0 0 1u 1)
+Bdda     vdda     0  v={vdd}*v(ramp)
+Bddd     vddd     0  v={vddd}*v(ramp)
 Vssa     vssa     0  0
 Vssd     vssd     0  0
-Vrp      vrefps   0  1.05
-Vrn      vrefns   0  0.55
-Vcm      vcms     0  0.80
+Brp      vrefps   0  v=1.05*v(ramp)
+Brn      vrefns   0  v=0.55*v(ramp)
+Bcm      vcms     0  v=0.80*v(ramp)
 Rrp      vrefps   vrefp  10
 Rrn      vrefns   vrefn  10
 Rcm      vcms     vcm    10
-Ibias    vdda     ibias  10u
+Bbias    vdda     ibias  i=10u*v(ramp)
 
 * ----------------------------------------------------------------------------
 * Input
 * ----------------------------------------------------------------------------
-* clk rises at 100 ns + k x 200 ns for conversion k. Each level is set 150 ns
+* clk rises at 1700 ns + k x 200 ns for conversion k, after the start-up
+* bench's settled phase. Each level is set 150 ns
 * before its conversion's clk edge, while the switches are open.
 *   k       level (V)         purpose
 *   0, 1    0                 start, then the zero calibration point
@@ -31,15 +35,18 @@ Ibias    vdda     ibias  10u
 *   4, 5    -0.5, 0           the same with the opposite plates
 *   6 to 9  -0.4456 to +0.4456  static calibration of both paths
 *   10..25  sine              -1 dBFS at 7/16 of 5 MHz, 16 coherent samples
-* The sine starts at 2000 ns, when the DC part returns to zero.
-Vlevp    lvp    0  pwl(0 0.8 350n 0.8 351n 1.05 550n 1.05 551n 0.8 750n 0.8 751n 0.55 950n 0.55 951n 0.8
+* Every level is delayed by 1600 ns. The sine starts at 3600 ns, when the DC
+* part returns to zero.
+Vlevp    lvpu   0  pwl(0 0.8 350n 0.8 351n 1.05 550n 1.05 551n 0.8 750n 0.8 751n 0.55 950n 0.55 951n 0.8
 +                      1150n 0.8 1151n 0.5772 1350n 0.5772 1351n 0.6886 1550n 0.6886 1551n 0.9114
-+                      1750n 0.9114 1751n 1.0228 1999n 1.0228 2000n 0.8)
-Vlevn    lvn    0  pwl(0 0.8 350n 0.8 351n 0.55 550n 0.55 551n 0.8 750n 0.8 751n 1.05 950n 1.05 951n 0.8
++                      1750n 0.9114 1751n 1.0228 1999n 1.0228 2000n 0.8) td=1600n
+Vlevn    lvnu   0  pwl(0 0.8 350n 0.8 351n 0.55 550n 0.55 551n 0.8 750n 0.8 751n 1.05 950n 1.05 951n 0.8
 +                      1150n 0.8 1151n 1.0228 1350n 1.0228 1351n 0.9114 1550n 0.9114 1551n 0.6886
-+                      1750n 0.6886 1751n 0.5772 1999n 0.5772 2000n 0.8)
-Vsinp    vinps  lvp   sin(0  0.2228 2.1875meg 2000n)
-Vsinn    vinns  lvn   sin(0 -0.2228 2.1875meg 2000n)
++                      1750n 0.6886 1751n 0.5772 1999n 0.5772 2000n 0.8) td=1600n
+Blevp    lvp    0  v=v(lvpu)*v(ramp)
+Blevn    lvn    0  v=v(lvnu)*v(ramp)
+Vsinp    vinps  lvp   sin(0  0.2228 2.1875meg 3600n)
+Vsinn    vinns  lvn   sin(0 -0.2228 2.1875meg 3600n)
 Vswp     vinps2 vinps 0
 Vswn     vinns2 vinns 0
 Rvinp    vinps2 vinp  50
@@ -48,7 +55,8 @@ Rvinn    vinns2 vinn  50
 * ----------------------------------------------------------------------------
 * Clock and phases
 * ----------------------------------------------------------------------------
-Vclk     clks   0  pulse(0 {vddd} 99.75n 0.5n 0.5n 99.5n 200n)
+Vclk     clku   0  pulse(0 1 99.75n 0.5n 0.5n 99.5n 200n)
+Bclk     clks   0  v=v(vddd)*v(clku)
 Rclk     clks   clk  50
 Xclock   clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2d phi2db phi2e phi2eb clkc clkf vddd vssd clockgen
 
@@ -94,67 +102,67 @@ Covinn   vinn   vssa 775f
 * gives for the source at the sampling instant, and it changes 3 ns after
 * clk rises, before phi2d.
 Vcode0  ucode0  0  pwl(0 1 903n 1 903.5n 0 1103n 0 1103.5n 1 1303n 1 1303.5n 0 1503n 0 1503.5n 1 3703n 1
-+                        3703.5n 0 3903n 0 3903.5n 1)
++                        3703.5n 0 3903n 0 3903.5n 1) td=1600n
 Vcode1  ucode1  0  pwl(0 1 903n 1 903.5n 0 1103n 0 1103.5n 1 1303n 1 1303.5n 0 1503n 0 1503.5n 1 3703n 1
-+                        3703.5n 0 3903n 0 3903.5n 1 5103n 1 5103.5n 0)
++                        3703.5n 0 3903n 0 3903.5n 1 5103n 1 5103.5n 0) td=1600n
 Vcode2  ucode2  0  pwl(0 1 903n 1 903.5n 0 1103n 0 1103.5n 1 1303n 1 1303.5n 0 1503n 0 1503.5n 1 2303n 1
 +                        2303.5n 0 2503n 0 2503.5n 1 3303n 1 3303.5n 0 3503n 0 3503.5n 1 3703n 1 3703.5n 0
-+                        3903n 0 3903.5n 1 5103n 1 5103.5n 0)
++                        3903n 0 3903.5n 1 5103n 1 5103.5n 0) td=1600n
 Vcode3  ucode3  0  pwl(0 1 903n 1 903.5n 0 1103n 0 1103.5n 1 1303n 1 1303.5n 0 1503n 0 1503.5n 1 2303n 1
 +                        2303.5n 0 2503n 0 2503.5n 1 3303n 1 3303.5n 0 3503n 0 3503.5n 1 3703n 1 3703.5n 0
-+                        3903n 0 3903.5n 1 4103n 1 4103.5n 0 4303n 0 4303.5n 1 5103n 1 5103.5n 0)
++                        3903n 0 3903.5n 1 4103n 1 4103.5n 0 4303n 0 4303.5n 1 5103n 1 5103.5n 0) td=1600n
 Vcode4  ucode4  0  pwl(0 1 903n 1 903.5n 0 1103n 0 1103.5n 1 1303n 1 1303.5n 0 1703n 0 1703.5n 1 2303n 1
 +                        2303.5n 0 2503n 0 2503.5n 1 3303n 1 3303.5n 0 3503n 0 3503.5n 1 3703n 1 3703.5n 0
 +                        3903n 0 3903.5n 1 4103n 1 4103.5n 0 4303n 0 4303.5n 1 4703n 1 4703.5n 0 4903n 0
-+                        4903.5n 1 5103n 1 5103.5n 0)
++                        4903.5n 1 5103n 1 5103.5n 0) td=1600n
 Vcode5  ucode5  0  pwl(0 1 903n 1 903.5n 0 1103n 0 1103.5n 1 1303n 1 1303.5n 0 1703n 0 1703.5n 1 2303n 1
 +                        2303.5n 0 2503n 0 2503.5n 1 3303n 1 3303.5n 0 3503n 0 3503.5n 1 3703n 1 3703.5n 0
 +                        3903n 0 3903.5n 1 4103n 1 4103.5n 0 4303n 0 4303.5n 1 4703n 1 4703.5n 0 4903n 0
-+                        4903.5n 1 5103n 1 5103.5n 0)
++                        4903.5n 1 5103n 1 5103.5n 0) td=1600n
 Vcode6  ucode6  0  pwl(0 1 903n 1 903.5n 0 1103n 0 1103.5n 1 1303n 1 1303.5n 0 1703n 0 1703.5n 1 2303n 1
 +                        2303.5n 0 2503n 0 2503.5n 1 2703n 1 2703.5n 0 3103n 0 3103.5n 1 3303n 1 3303.5n 0
 +                        3503n 0 3503.5n 1 3703n 1 3703.5n 0 3903n 0 3903.5n 1 4103n 1 4103.5n 0 4303n 0
-+                        4303.5n 1 4703n 1 4703.5n 0 4903n 0 4903.5n 1 5103n 1 5103.5n 0)
++                        4303.5n 1 4703n 1 4703.5n 0 4903n 0 4903.5n 1 5103n 1 5103.5n 0) td=1600n
 Vcode7  ucode7  0  pwl(0 0 503n 0 503.5n 1 703n 1 703.5n 0 1703n 0 1703.5n 1 2303n 1 2303.5n 0 2503n 0
 +                        2503.5n 1 2703n 1 2703.5n 0 3103n 0 3103.5n 1 3303n 1 3303.5n 0 3503n 0 3503.5n 1
 +                        3703n 1 3703.5n 0 3903n 0 3903.5n 1 4103n 1 4103.5n 0 4303n 0 4303.5n 1 4703n 1
-+                        4703.5n 0 4903n 0 4903.5n 1 5103n 1 5103.5n 0)
++                        4703.5n 0 4903n 0 4903.5n 1 5103n 1 5103.5n 0) td=1600n
 Vcode8  ucode8  0  pwl(0 0 503n 0 503.5n 1 703n 1 703.5n 0 1703n 0 1703.5n 1 2303n 1 2303.5n 0 2503n 0
 +                        2503.5n 1 2703n 1 2703.5n 0 3103n 0 3103.5n 1 3303n 1 3303.5n 0 3503n 0 3503.5n 1
 +                        3703n 1 3703.5n 0 3903n 0 3903.5n 1 4103n 1 4103.5n 0 4303n 0 4303.5n 1 4703n 1
-+                        4703.5n 0 4903n 0 4903.5n 1 5103n 1 5103.5n 0)
++                        4703.5n 0 4903n 0 4903.5n 1 5103n 1 5103.5n 0) td=1600n
 Vcode9  ucode9  0  pwl(0 0 503n 0 503.5n 1 703n 1 703.5n 0 1703n 0 1703.5n 1 2303n 1 2303.5n 0 2503n 0
 +                        2503.5n 1 2703n 1 2703.5n 0 3103n 0 3103.5n 1 3303n 1 3303.5n 0 3503n 0 3503.5n 1
 +                        3703n 1 3703.5n 0 3903n 0 3903.5n 1 4103n 1 4103.5n 0 4903n 0 4903.5n 1 5103n 1
-+                        5103.5n 0)
++                        5103.5n 0) td=1600n
 Vcode10 ucode10 0  pwl(0 0 503n 0 503.5n 1 703n 1 703.5n 0 1703n 0 1703.5n 1 2303n 1 2303.5n 0 2503n 0
 +                        2503.5n 1 2703n 1 2703.5n 0 3103n 0 3103.5n 1 3303n 1 3303.5n 0 3503n 0 3503.5n 1
 +                        3703n 1 3703.5n 0 3903n 0 3903.5n 1 4103n 1 4103.5n 0 4903n 0 4903.5n 1 5103n 1
-+                        5103.5n 0)
++                        5103.5n 0) td=1600n
 Vcode11 ucode11 0  pwl(0 0 503n 0 503.5n 1 703n 1 703.5n 0 1903n 0 1903.5n 1 2303n 1 2303.5n 0 2503n 0
 +                        2503.5n 1 2703n 1 2703.5n 0 3503n 0 3503.5n 1 3703n 1 3703.5n 0 3903n 0 3903.5n 1
-+                        4103n 1 4103.5n 0 4903n 0 4903.5n 1 5103n 1 5103.5n 0)
++                        4103n 1 4103.5n 0 4903n 0 4903.5n 1 5103n 1 5103.5n 0) td=1600n
 Vcode12 ucode12 0  pwl(0 0 503n 0 503.5n 1 703n 1 703.5n 0 1903n 0 1903.5n 1 2303n 1 2303.5n 0 3503n 0
 +                        3503.5n 1 3703n 1 3703.5n 0 3903n 0 3903.5n 1 4103n 1 4103.5n 0 4903n 0 4903.5n 1
-+                        5103n 1 5103.5n 0)
++                        5103n 1 5103.5n 0) td=1600n
 Vcode13 ucode13 0  pwl(0 0 503n 0 503.5n 1 703n 1 703.5n 0 1903n 0 1903.5n 1 2303n 1 2303.5n 0 3503n 0
-+                        3503.5n 1 3703n 1 3703.5n 0)
-Vcode14 ucode14 0  pwl(0 0 503n 0 503.5n 1 703n 1 703.5n 0 1903n 0 1903.5n 1 2303n 1 2303.5n 0)
-Bcode0  scode0  0  v={vddd}*v(ucode0)
-Bcode1  scode1  0  v={vddd}*v(ucode1)
-Bcode2  scode2  0  v={vddd}*v(ucode2)
-Bcode3  scode3  0  v={vddd}*v(ucode3)
-Bcode4  scode4  0  v={vddd}*v(ucode4)
-Bcode5  scode5  0  v={vddd}*v(ucode5)
-Bcode6  scode6  0  v={vddd}*v(ucode6)
-Bcode7  scode7  0  v={vddd}*v(ucode7)
-Bcode8  scode8  0  v={vddd}*v(ucode8)
-Bcode9  scode9  0  v={vddd}*v(ucode9)
-Bcode10 scode10 0  v={vddd}*v(ucode10)
-Bcode11 scode11 0  v={vddd}*v(ucode11)
-Bcode12 scode12 0  v={vddd}*v(ucode12)
-Bcode13 scode13 0  v={vddd}*v(ucode13)
-Bcode14 scode14 0  v={vddd}*v(ucode14)
++                        3503.5n 1 3703n 1 3703.5n 0) td=1600n
+Vcode14 ucode14 0  pwl(0 0 503n 0 503.5n 1 703n 1 703.5n 0 1903n 0 1903.5n 1 2303n 1 2303.5n 0) td=1600n
+Bcode0  scode0  0  v=v(vddd)*v(ucode0)
+Bcode1  scode1  0  v=v(vddd)*v(ucode1)
+Bcode2  scode2  0  v=v(vddd)*v(ucode2)
+Bcode3  scode3  0  v=v(vddd)*v(ucode3)
+Bcode4  scode4  0  v=v(vddd)*v(ucode4)
+Bcode5  scode5  0  v=v(vddd)*v(ucode5)
+Bcode6  scode6  0  v=v(vddd)*v(ucode6)
+Bcode7  scode7  0  v=v(vddd)*v(ucode7)
+Bcode8  scode8  0  v=v(vddd)*v(ucode8)
+Bcode9  scode9  0  v=v(vddd)*v(ucode9)
+Bcode10 scode10 0  v=v(vddd)*v(ucode10)
+Bcode11 scode11 0  v=v(vddd)*v(ucode11)
+Bcode12 scode12 0  v=v(vddd)*v(ucode12)
+Bcode13 scode13 0  v=v(vddd)*v(ucode13)
+Bcode14 scode14 0  v=v(vddd)*v(ucode14)
 Rcode0  scode0  t0   50
 Rcode1  scode1  t1   50
 Rcode2  scode2  t2   50
@@ -183,10 +191,8 @@ Cfresn   outn   vssa 2.5p
 Cwresp   outp   vssa 20f
 Cwresn   outn   vssa 20f
 
-* The CMFB node holds only charge. The 1 MH choke ties it to the charge balance
-* value during the operating point and carries no current in the transient.
-Ecmfb    cmfbdc 0  vol='(v(outp)+v(outn))/2-v(vcm)+v(xmdac.xota.vbn)'
-Lcmfb    cmfbdc xmdac.xota.vcmfb 1e6
+* The CMFB node holds only charge. The transient reaches it from the supply
+* ramp, as in the converter.
 
 .csparam half = 'vddd/2'
 
@@ -253,7 +259,7 @@ end
 save v(vinps2) v(vinns2) v(phi1e) v(clkc) v(outp) v(outn) v(vrefp) v(vrefn)
 +    v(xcomp.topp) v(xcomp.topn)
 +    v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(clk)
-tran 0.1n 5200n 0 1n
+tran 0.1n 6800n 0 1n
 
 let conversions = 26
 let source  = v(vinps2) - v(vinns2)
@@ -281,12 +287,12 @@ let mdac     = vector(conversions)*0
 let failures = 0
 let k = 0
 while k < conversions
-  let n = k + 1
-  let edge = 100n + 200n*k
+  let edge = 1700n + 200n*k
+  let from = edge - 1n
   let tphi = -1
   let tclkc = -1
-  meas tran tphi  when v(phi1e)=$&half fall=$&n
-  meas tran tclkc when v(clkc)=$&half rise=$&n
+  meas tran tphi  when v(phi1e)=$&half fall=1 td=$&from
+  meas tran tclkc when v(clkc)=$&half rise=1 td=$&from
   if (tphi lt edge) or (tphi gt edge + 5n)
     let failures = failures + 1
   end
