@@ -258,10 +258,11 @@ The following failures were in the benches and the simulation set-up.
        not tested.
      - The ramp keeps the default reltol and chgtol. chgtol = 1e-16 held the plates within 0.013 mV and
        moved no decision, for 1.86 times the CPU.
-   * - The new tracking bench ties the CMFB node to an E source through a 1 MH choke (open).
+   * - The new tracking bench tied the CMFB node to an E source through a 1 MH choke.
      - It was written from the first cut's mdac bench, before that bench dropped the servo.
-     - None yet. The bench must start from a supply ramp and measure after the start-up bench's settled
-       phase, as the mdac bench does. It stands in the pending list.
+     - The bench starts from a 1 us supply ramp and converts from the 9th phase on, after the start-up
+       bench's settled phase. Its operating-point sweep of the switches sees the supplies at full value.
+       Aperture skew 5.36 mV and HD3 -58.2 dBc at ss_cold (5.35 mV and -58.4 dBc with the servo).
    * - An ideal source drove the CMFB node through a choke in the mdac and loop benches, and the OTA
        offset was measured in a loop of E sources.
      - A shortcut to a DC point for floating nodes.
@@ -324,9 +325,9 @@ samples. A dash marks a corner at which no timed run was made.
      - 266
      - 211
      - 284
-   * - tracking
-     - 860
-     - 993
+   * - tracking (from a supply ramp)
+     - -
+     - 1026
      - -
      - -
    * - clocks

@@ -188,14 +188,14 @@ revision unless a case says otherwise.
      - minor
      - Tracking bench built. It shows the MDAC sampling about 0.95 ns before the phi1e crossing at ss_cold,
        where the sine bench reads the input, so most of the error is the bench's reading instant.
-     - tracking bench at ss_cold (25 fF units): aperture skew 4.3 mV and HD3 -55.9 dBc, both unmet and
-       listed; sine at tt: 1 LSB
+     - tracking bench at ss_cold from a supply ramp (50 fF units): aperture skew 5.36 mV and HD3 -58.2
+       dBc, both unmet and listed; sine at tt: 1 LSB
    * - DR-13
      - The MDAC samples later than the coarse flash once its units are doubled.
      - serious
      - The MDAC's input and top-plate switches scale with the units.
-     - tracking bench at ss_cold: the coarse sampler, not the MDAC, is the later path (0.65 ns, 4.3 mV with
-       25 fF units), because of the comparator's top-plate gate; unmet and listed (aperture_skew)
+     - tracking bench at ss_cold: the coarse sampler, not the MDAC, is the later path (0.81 ns, 5.36 mV with
+       50 fF units), because of the comparator's top-plate gate; unmet and listed (aperture_skew)
    * - DR-14
      - The simulation budget was half of what the first cut measured.
      - serious

@@ -58,8 +58,8 @@ way.
 | coarse_tap_error at the coarse strobe | at most 3 mV | 2.25 mV | 0.75 mV | met | ci, ss_cold |
 | fine_tap_error at the fine strobe | at most 1 mV | 2.30 mV | -1.30 mV | unmet, attempt 2 of 3 | ci, ss_hot |
 | coarse and fine decisions with the real ladder | 0 wrong | 0 | 0 | met | ci, every corner |
-| aperture_skew: MDAC against coarse sampler | at most 1 mV | 5.35 mV | -4.35 mV | unmet, attempt 1 of 3 | ci, ss_cold |
-| tracking_hd3: MDAC held samples | at most -60 dBc | -58.4 dBc | -1.6 dB | unmet, attempt 1 of 3 | ci, ss_cold |
+| aperture_skew: MDAC against coarse sampler | at most 1 mV | 5.36 mV | -4.36 mV | unmet, attempt 1 of 3 | tracking, ss_cold, after the CI run (5.35 mV in ci) |
+| tracking_hd3: MDAC held samples | at most -60 dBc | -58.2 dBc | -1.8 dB | unmet, attempt 1 of 3 | tracking, ss_cold, after the CI run (-58.4 dBc in ci) |
 | clock rules: phi1e lead, non-overlap, clkc, clkf, tracking | 0.3, 0.5, 2.5, 5, 95 ns | 0.39, 0.73, 2.77, 24.2, 98.3 ns | 0.09 ns least | met | ci, ff_cold (ss_cold for tracking) |
 | logic_in_ngspice: RTL in d_cosim, code errors | 0 | 0 | 0 | met | ci, every corner |
 | near-Nyquist sine, 16 samples (make sine, outside CI) | at most 1 LSB | 2 LSB with the first cut | | unmet at ss_cold, not rerun | sine, ss_cold, first cut |
