@@ -241,3 +241,45 @@ sampled kT/C of the capacitances in the netlist (noise bench, tt, schematic, 50 
 The StrongARM's own noise is not yet in the estimate. The amplify-phase line is computed at an operating
 point whose output common mode sits 172 to 215 mV above vcm, because the bench holds no DC level on the
 CMFB node. Both items stand in the pending list.
+
+9. Offset and matching
+======================
+
+The converter's offset is set by the OTA, whose input offset reaches the converter input multiplied by
+about 1.5. The comparators' offsets are absorbed by the range overlap in the coarse flash and divided by
+the residue gain in the fine flash. The figures below come from fixed-seed mismatch at tt on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - figure
+     - value
+     - run
+   * - OTA input offset, sigma of 30 samples
+     - 1.49 mV
+     - ota_offset bench, CI
+   * - OTA offset at the converter input, estimate (1.5 times)
+     - 2.2 mV (0.57 LSB) sigma
+     - from the line above
+   * - converter offset in three seeds, from the sampled residue
+     - 0.99, 1.38, 2.54 mV (0.25, 0.35, 0.65 LSB)
+     - mismatch ramp
+   * - residue gain error in three seeds
+     - -0.28, -0.13, -0.27 %
+     - mismatch ramp
+   * - fine comparator offset, sigma of 30 samples, at the comparator input
+     - 3.22 mV (0.40 mV at the converter input)
+     - comparator bench, CI
+   * - outermost fine comparators (j = 1 and 31), sigma
+     - 3.45 and 3.18 mV
+     - comparator bench, CI
+   * - coarse comparator offset, same cell at the converter input
+     - about 3.2 mV sigma, within the 31 mV overlap
+     - comparator bench, CI
+
+The mismatch ramp converted within 1 LSB in two of its three seeds, and the overlap corrected 10 to 12
+points a seed. The third seed read one point 2 LSB off. At code centres an offset above 0.5 LSB moves
+codes by one, so the application should take out the converter's offset in its digital path where
+absolute accuracy matters.

@@ -364,3 +364,154 @@ two halves (14 % fewer conversions), and 264 fewer comparator devices (2,320 MOS
 devices of the capacitor array, against 2,520). The start-up bench now settles by the 8th phase at every
 corner, so the ramp could drop 8 conversions in place of 12; that is not yet done. ramp_run_time stays in
 the pending list with these figures.
+
+3. Crossings
+============
+
+Each block's shortest bench ran once without mismatch at two crossings of the supply, temperature and
+passive ranges (`make crossings`, netlists of commit 0cee7f5, three simulations at a time beside other
+runs). The corner ff_hot_low is ff at 1.62 V and 85 C with resistors and capacitors high, and
+ss_cold_fastrc is ss at 1.62 V and -40 C with them low. The rows printed are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - bench and row
+     - ff_hot_low
+     - ss_cold_fastrc
+   * - mdac: mdac_gain
+     - 7.855, missed (7.92 to 8.08)
+     - 7.981
+   * - mdac: mdac_settling
+     - 0.930 %, missed (0.25 %)
+     - 0.007 %
+   * - mdac: residue_accuracy
+     - 0.123 fine LSB
+     - 0.031 fine LSB
+   * - loop: ota_phase_margin, cm_phase_margin
+     - 86.9 deg, 53.4 deg
+     - 87.8 deg, 50.5 deg
+   * - startup: cmfb_startup
+     - 1.14 mV (settled at phase 8)
+     - 1.58 mV
+   * - comparator: offset without mismatch, decision time
+     - -0.09 mV, 1.08 ns
+     - 0.09 mV, 2.79 ns
+   * - taps: coarse_tap_error, fine_tap_error
+     - 1.29 mV, 1.90 mV (unmet as at the corners)
+     - 1.21 mV, 1.17 mV (unmet as at the corners)
+   * - taps: wrong coarse and fine decisions
+     - 0, 0
+     - 0, 0
+   * - clocks: phi1e lead, non-overlap, clkc, clkf, tracking (ns)
+     - 0.70, 1.08, 4.54, 30.9, 98.9
+     - 0.81, 1.50, 3.66, 25.2, 98.3
+   * - cosim: logic_in_ngspice
+     - 0 errors
+     - 0 errors
+
+At ff_hot_low the residue amplifier loses about 13 dB of DC gain. The loop bench gives 59.8 dB there
+against 70.1 to 74.4 dB at the four corners, and in the mdac bench the summing nodes sit 0.3 mV apart
+under a held residue of -0.206 V, a gain of about 690. The node voltages of that bench show the input
+cascodes XM3 and XM4, lvt pfets with their gates at ground, with the source at 0.550 V and the drain (the
+fold node) at 0.393 V. A pfet with its gate at ground stays saturated only while its drain is below its
+threshold magnitude, which is lowest for ff devices at 85 C, so the 0.16 V across these cascodes points
+to them leaving saturation. Their threshold was not read out device by device. The fix has to lower the
+fold nodes or raise the cascodes' threshold while keeping the pair's source-drain voltage at ss_cold, and
+it must come before the OTA is drawn. It is not made in this revision, and the case stands in the pending
+list (crossings).
+
+4. Mismatch ramp
+================
+
+The transistor ramp ran with three fixed mismatch seeds at tt (`make mismatch-ramp`, netlists of commit
+0cee7f5, each seed as two halves, six simulations at once beside other runs). Its 64 points are those
+of the nominal ramp, 30 of them beside the coarse thresholds. The figures of each seed are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - seed 1
+     - seed 2
+     - seed 3
+   * - worst code error (LSB)
+     - 1
+     - 1
+     - 2
+   * - points one LSB off, of 64
+     - 10
+     - 17
+     - 43
+   * - points corrected by the range overlap
+     - 12
+     - 10
+     - 10
+   * - residue offset, referred to the input (LSB)
+     - 0.253
+     - 0.354
+     - 0.651
+   * - residue gain error (%)
+     - -0.276
+     - -0.132
+     - -0.266
+   * - worst residue error, referred to the input (LSB)
+     - 0.289
+     - 0.387
+     - 0.701
+   * - power (mW)
+     - 1.618
+     - 1.623
+     - 1.696
+   * - CPU seconds, both halves
+     - 3033
+     - 3026
+     - 3009
+
+The correction acted on 10 to 12 points a seed, each time with the coarse count one segment off, and
+every one of those points converted within 1 LSB. The residue offset (0.99, 1.38 and 2.54 mV at the input)
+is the OTA's offset carried to the input, which the plan puts at about 1.5 times the OTA's input offset
+(1.49 mV sigma from the ota_offset bench, so about 2.2 mV sigma). At code centres any offset above 0.5 LSB
+moves codes by one, which is why most of the points that read one high lie in seed 3.
+
+Seed 3 misses with 2 LSB at code 219, read as 221 with d1 = 13 and d2 = 21. Its residue of 138.5 mV lay
+17.3 mV below fine threshold 21 (155.8 mV at this reference), and comparator 21 fired. That is 5.4 times
+the fine comparators' offset sigma of 3.22 mV, so it is not explained by the comparator's mismatch alone.
+It stands in the pending list (mismatch_ramp) beside the nominal ramp's fine decisions at tt
+(fine_decision_margin).
+
+5. Near-Nyquist sine
+====================
+
+The whole converter converted 16 samples of a -1 dBFS sine at 7/16 of the sample rate (2.1875 MHz) at
+every corner (`make sine`, netlists of commit 0cee7f5, two runs at a time beside other runs). The worst
+code error is read against the input at the phi1e crossing, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 40 20
+
+   * - corner
+     - worst error
+     - worst point
+     - CPU seconds
+   * - tt
+     - 1 LSB
+     - 421.87 mV, 235 read as 236
+     - 1080
+   * - ss_cold
+     - 1 LSB
+     - 197.84 mV, 178 read as 177
+     - 1125
+   * - ss_hot
+     - 1 LSB
+     - 197.61 mV, 178 read as 177
+     - 1013
+   * - ff_cold
+     - 1 LSB
+     - 421.61 mV, 235 read as 236
+     - 1425
+
+Every corner is within 1 LSB, against 2 LSB at ss_cold on the first cut.

@@ -156,7 +156,8 @@ revision unless a case says otherwise.
        overlap_uses printed.
      - ramp bench in the CI run: the overlap acted on 10, 14, 1 and 10 points at tt, ss_cold, ss_hot and
        ff_cold, and every such point was corrected; the worst code error is 1 LSB at tt and ff_cold, from
-       other points (design notes)
+       other points (design notes); mismatch ramp with three seeds at tt: the overlap acted on 10 to 12
+       points a seed, each within 1 LSB, and seed 3 missed with 2 LSB at another point (listed)
    * - RV-04
      - The ramp ran at the default reltol, which had let floating sampler plates drift in the overlap bench.
      - serious
@@ -189,7 +190,7 @@ revision unless a case says otherwise.
      - Tracking bench built. It shows the MDAC sampling about 0.95 ns before the phi1e crossing at ss_cold,
        where the sine bench reads the input, so most of the error is the bench's reading instant.
      - tracking bench at ss_cold from a supply ramp (50 fF units): aperture skew 5.36 mV and HD3 -58.2
-       dBc, both unmet and listed; sine at tt: 1 LSB
+       dBc, both unmet and listed; sine (make sine) at every corner on commit 0cee7f5: 1 LSB at each
    * - DR-13
      - The MDAC samples later than the coarse flash once its units are doubled.
      - serious
