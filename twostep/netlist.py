@@ -27,13 +27,16 @@ def logical_lines(text):
     return lines
 
 
-def read_subcircuits(paths):
-    """{subcircuit: [(instance, subcircuit it instantiates)]} of the files and what they include."""
+def read_subcircuits(paths, skip=()):
+    """{subcircuit: [(instance, subcircuit it instantiates)]} of the files and what they include.
+
+    Includes that resolve into a folder of skip are not read."""
     found, seen = {}, set()
+    skip = [Path(folder).resolve() for folder in skip]
     pending = [Path(path) for path in paths]
     while pending:
         path = pending.pop(0).resolve()
-        if path in seen:
+        if path in seen or any(folder in path.parents for folder in skip):
             continue
         seen.add(path)
         try:
@@ -72,6 +75,41 @@ def mosfet_paths(subcircuits, top, prefix):
         elif not child.startswith(KIT_PREFIX):
             raise MeasurementError(f"{where} instantiates {child}, which no file defines")
     return paths
+
+
+def deck_instances(deck):
+    """(instance, subcircuit) of a deck's top level, outside its subcircuits and .control sections."""
+    try:
+        text = Path(deck).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {deck}: {error.strerror}") from None
+    found, depth, control = [], 0, False
+    for line in logical_lines("\n".join(text.splitlines()[1:])):
+        words = line.split()
+        if words[0] == ".control":
+            control = True
+        elif words[0] == ".endc":
+            control = False
+        elif words[0] == ".subckt":
+            depth += 1
+        elif words[0] == ".ends":
+            depth -= 1
+        elif words[0].startswith("x") and depth == 0 and not control:
+            names = [word for word in words[1:] if "=" not in word and word != "params:"]
+            if not names:
+                raise MeasurementError(f"{deck}: instance {words[0]} names no subcircuit")
+            found.append((words[0], names[-1]))
+    return found
+
+
+def deck_body_resistance_off(deck, libraries, skip=()):
+    """alter lines that set rbodymod = 0 on every kit MOSFET of a deck, its includes and libraries."""
+    subcircuits = read_subcircuits([deck, *libraries], skip)
+    subcircuits[""] = deck_instances(deck)
+    paths = [path.lstrip(".") for path in mosfet_paths(subcircuits, "", "")]
+    if not paths:
+        raise MeasurementError(f"{deck} holds no kit MOSFET")
+    return [f"alter @m.{path}[rbodymod]=0" for path in paths]
 
 
 def body_resistance_off(netlists, top, prefix):
