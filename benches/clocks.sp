@@ -37,6 +37,14 @@ Xclockgen clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2d phi2db phi2e phi2eb clkc 
 
 .csparam half = 'vddd/2'
 
+* ----------------------------------------------------------------------------
+* Solver and body resistances
+* ----------------------------------------------------------------------------
+* The include sets rbodymod = 0 on every MOSFET before the analysis, which
+* removes three body nodes a device. scripts/body_alters.py writes it.
+.options klu
+.include rbody/clocks.inc
+
 .control
 tran 10p 560n 0 20p
 

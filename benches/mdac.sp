@@ -103,6 +103,14 @@ Cwresn outn vssa 20f
 * Run and figures
 * ----------------------------------------------------------------------------
 .csparam half = 'vddd/2'
+
+* ----------------------------------------------------------------------------
+* Solver and body resistances
+* ----------------------------------------------------------------------------
+* The include sets rbodymod = 0 on every MOSFET before the analysis, which
+* removes three body nodes a device. scripts/body_alters.py writes it.
+.include rbody/mdac.inc
+
 .control
 save v(outp) v(outn) v(vrefp) v(vrefn) v(phi2) v(vcm)
 tran 0.2n 2601n 0 1n
