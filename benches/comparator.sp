@@ -106,6 +106,14 @@ cout24n  out24n 0  10f
 cout31p  out31p 0  10f
 cout31n  out31n 0  10f
 
+* ----------------------------------------------------------------------------
+* Solver and body resistances
+* ----------------------------------------------------------------------------
+* The include sets rbodymod = 0 on every MOSFET before the analysis, which
+* removes three body nodes a device. scripts/body_alters.py writes it.
+.options klu
+.include rbody/comparator.inc
+
 .control
 * The default reltol lets the floating plates drift by a millivolt within a
 * conversion, which moved the switching points by several millivolts.

@@ -128,6 +128,13 @@ Lcmfb  holdcmfb xota.vcmfb 1e9
 Chold  xota.vcmfb 0 1e-18
 
 * ----------------------------------------------------------------------------
+* Solver and body resistances
+* ----------------------------------------------------------------------------
+* The include sets rbodymod = 0 on every MOSFET before the analysis, which
+* removes three body nodes a device. scripts/body_alters.py writes it.
+.include rbody/loop.inc
+
+* ----------------------------------------------------------------------------
 * Runs and figures
 * ----------------------------------------------------------------------------
 .control

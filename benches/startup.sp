@@ -100,11 +100,19 @@ Cwresp outp vssa 20f
 Cwresn outn vssa 20f
 
 * ----------------------------------------------------------------------------
+* Solver and body resistances
+* ----------------------------------------------------------------------------
+* The include sets rbodymod = 0 on every MOSFET before the analysis, which
+* removes three body nodes a device. scripts/body_alters.py writes it.
+.include rbody/startup.inc
+
+* ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
 .control
 save v(outp) v(outn) v(vcm)
-tran 0.5n 3.3u 0 1n
+* phase 16, the last one read, ends at 3100 ns
+tran 0.5n 3101n 0 1n
 let cmerr = (v(outp) + v(outn)) / 2 - v(vcm)
 linearize cmerr
 let settled_phase = 0
