@@ -164,6 +164,14 @@ Alogic   [d_clk d_rst_n d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d
 Acode    [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] [code7 code6 code5 code4 code3 code2 code1 code0] to_level
 .model to_level dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=0.2n t_fall=0.2n
 
+* ----------------------------------------------------------------------------
+* Solver and body resistances
+* ----------------------------------------------------------------------------
+* The include sets rbodymod = 0 on every MOSFET before the analysis, which
+* removes three body nodes a device. scripts/body_alters.py writes it.
+.options klu
+.include rbody/cosim.inc
+
 .control
 shell ln -sf $ROOT/build/cosim/correction.vvp correction.vvp
 tran 0.1n 2150n 0 0.2n

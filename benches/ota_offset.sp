@@ -87,6 +87,13 @@ XCloadp outp vssa sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XCloadn outn vssa sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * ----------------------------------------------------------------------------
+* Solver and body resistances
+* ----------------------------------------------------------------------------
+* The include sets rbodymod = 0 on every MOSFET before the analysis, which
+* removes three body nodes a device. scripts/body_alters.py writes it.
+.include rbody/ota_offset.inc
+
+* ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
 .control

@@ -126,6 +126,14 @@ cloadf28  f28   0 10f
 cloadf29  f29   0 10f
 cloadf30  f30   0 10f
 
+* ----------------------------------------------------------------------------
+* Solver and body resistances
+* ----------------------------------------------------------------------------
+* The include sets rbodymod = 0 on every MOSFET before the analysis, which
+* removes three body nodes a device. scripts/body_alters.py writes it.
+.options klu
+.include rbody/taps.inc
+
 .control
 * Millivolt errors need reltol below the default 1e-3.
 option noinit reltol=1e-4
