@@ -15,7 +15,11 @@ from twostep.netlist import deck_body_resistance_off  # noqa: E402
 ROOT    = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 FOLDER  = BENCHES / "rbody"
-DECKS   = ["mdac", "loop", "startup", "ota_offset", "comparator", "taps", "tracking", "clocks", "cosim"]
+DECKS   = ["mdac", "loop", "startup", "ota_offset", "comparator", "taps", "clocks", "cosim"]
+
+# Turning the body resistances off moved the tracking bench's HD3 figures by up to 0.5 dB at ss_cold, so
+# that deck keeps them.
+BODY_ON = ["tracking"]
 
 
 def include_text(name):

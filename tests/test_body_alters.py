@@ -58,10 +58,14 @@ def test_committed_include_follows_its_deck(name):
     assert path.read_text() == body_alters.include_text(name), f"rerun scripts/body_alters.py {name}"
 
 
-def test_every_deck_bench_carries_its_include():
+def test_every_deck_bench_carries_its_include_or_keeps_rbodymod():
     for deck in sorted((ROOT / "benches").glob("*.sp")):
-        assert deck.stem in body_alters.DECKS
-        assert f".include rbody/{deck.stem}.inc" in deck.read_text().lower()
+        carries = ".include rbody/" in deck.read_text().lower()
+        if deck.stem in body_alters.BODY_ON:
+            assert not carries
+        else:
+            assert deck.stem in body_alters.DECKS
+            assert f".include rbody/{deck.stem}.inc" in deck.read_text().lower()
 
 
 def test_an_added_mosfet_makes_the_include_stale(tmp_path, monkeypatch):
