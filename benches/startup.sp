@@ -104,6 +104,8 @@ Cwresn outn vssa 20f
 * ----------------------------------------------------------------------------
 * The include sets rbodymod = 0 on every MOSFET before the analysis, which
 * removes three body nodes a device. scripts/body_alters.py writes it.
+* KLU is left off, because it needed more Newton iterations on the OTA and
+* MDAC netlist and ran slower than the default solver.
 .include rbody/startup.inc
 
 * ----------------------------------------------------------------------------
