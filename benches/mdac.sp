@@ -103,6 +103,16 @@ Cwresn outn vssa 20f
 * Run and figures
 * ----------------------------------------------------------------------------
 .csparam half = 'vddd/2'
+
+* ----------------------------------------------------------------------------
+* Solver and body resistances
+* ----------------------------------------------------------------------------
+* The include sets rbodymod = 0 on every MOSFET before the analysis, which
+* removes three body nodes a device. scripts/body_alters.py writes it.
+* KLU is left off, because it needed more Newton iterations on the OTA and
+* MDAC netlist and ran slower than the default solver.
+.include rbody/mdac.inc
+
 .control
 save v(outp) v(outn) v(vrefp) v(vrefn) v(phi2) v(vcm)
 tran 0.2n 2601n 0 1n
