@@ -34,6 +34,7 @@ TRTOL       = 3           # time-step tolerance with the logic in the circuit; s
 PARTS       = 2           # the ramp runs as this many equal parts side by side
 PLATE_LEAD  = 0.2e-9      # plates read this long before their strobe crosses mid-supply
 FINE_STEP   = 0.03125     # fine threshold spacing on the residue (V)
+STEP        = 2e-9        # transient step, which also bounds the time step
 
 # ngspice's default reltol and chgtol. On the points beside coarse thresholds 1, 8 and 15, at tt and
 # ss_hot, they gave the codes, latch counts and residues of reltol 1e-4, with every sampler plate within
@@ -54,7 +55,8 @@ def sine_amplitude():
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def deck(env, levels, stop, window_start, sine_start=None, options=OPTIONS, body_resistance=False, plates=()):
+def deck(env, levels, stop, window_start, sine_start=None, options=OPTIONS, body_resistance=False, plates=(),
+         step=STEP):
     """The bench; a sine is added in series to each input from sine_start on, if given."""
     frequency = SINE_BINS / SINE_SIZE / bench.PERIOD
     half = sine_amplitude() / 2 if sine_start is not None else 0.0
@@ -79,7 +81,7 @@ xadc vinp vinn vrefp vrefn vcm ibias clk
 * KLU factors this netlist about three times faster than the default solver. In trials, step bounds of
 * 1, 4 and 6 ns took about as long as 2 ns.
 .options {options}
-.tran 2n {stop:.6e}
+.tran {step:.3e} {stop:.6e}
 .control
 save {' '.join(f'v({name})' for name in CODE_BITS + ['clk'] + THERMOMETER + FINE + ANALOG)}
 save {'v(inp_sine) v(inn_sine)' if sine_start is not None else ''} i(vdda) i(vddd) i(vrefp) v(vdda_in) v(vddd_in) {plate_nodes}
@@ -198,7 +200,7 @@ def read_plates(folder, nodes, points, supply):
     return readings
 
 
-def held_inputs(env, codes, parts, options=OPTIONS, body_resistance=False, probe=False):
+def held_inputs(env, codes, parts, options=OPTIONS, body_resistance=False, probe=False, step=STEP):
     """Convert the centres of codes in parts side by side, each from its own power-up."""
     inputs = [code_centre(code) for code in codes]
     if len(inputs) % parts:
@@ -215,7 +217,7 @@ def held_inputs(env, codes, parts, options=OPTIONS, body_resistance=False, probe
         levels = [chunk[0]] * bench.SETTLE + chunk
         stop = bench.edge(len(levels) + 1)
         text, _ = deck(env, levels, stop, bench.edge(bench.SETTLE), options=options,
-                       body_resistance=body_resistance, plates=nodes)
+                       body_resistance=body_resistance, plates=nodes, step=step)
         bench.link_logic(folder)
         jobs.append((folder, bench.start_ngspice(folder, text, "ramp")))
     points, powers, references, currents, plates = [], [], [], [], []
@@ -286,9 +288,9 @@ def ramp(env, parts):
     print(f"cpu_s = {cpu:.1f}")
 
 
-def points_mode(env, codes, parts, options, body_resistance):
-    points, averages, plates, cpu = held_inputs(env, codes, parts, options, body_resistance, probe=True)
-    print(f"options: {options}, body resistance {'on' if body_resistance else 'off'}")
+def points_mode(env, codes, parts, options, body_resistance, step):
+    points, averages, plates, cpu = held_inputs(env, codes, parts, options, body_resistance, probe=True, step=step)
+    print(f"options: {options}, step {step * 1e9:g} ns, body resistance {'on' if body_resistance else 'off'}")
     report(points, averages)
     write_points(Path(env["DIR"]) / "points_codes.csv", points)
     for point, found in zip(points, plates):
@@ -338,9 +340,16 @@ def main():
     parser.add_argument("--parts", type=int, default=PARTS)
     parser.add_argument("--options", default=OPTIONS)
     parser.add_argument("--body-resistance", action="store_true", help="keep the kit's rbodymod = 1")
+    parser.add_argument("--step", type=float, default=STEP, help="transient step and step bound (s)")
+    parser.add_argument("--settle", type=int, default=bench.SETTLE, help="conversions dropped after power-up")
     args = parser.parse_args()
     if args.parts < 1:
         parser.error("--parts must be at least 1")
+    if args.settle < 1:
+        parser.error("--settle must be at least 1")
+    if args.step <= 0:
+        parser.error("--step must be positive")
+    bench.SETTLE = args.settle
     if (args.mode == "points") != (args.codes is not None):
         parser.error("codes are given in points mode, and only there")
     env = bench.environment()
@@ -353,7 +362,7 @@ def main():
             codes = [int(word) for word in args.codes.split(",")]
         except ValueError:
             parser.error(f"codes '{args.codes}' are not a comma list of whole numbers")
-        points_mode(env, codes, args.parts, args.options, args.body_resistance)
+        points_mode(env, codes, args.parts, args.options, args.body_resistance, args.step)
 
 
 if __name__ == "__main__":
