@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 BENCH   ?= ramp
 VVP     := build/cosim/correction.vvp
 
-.PHONY: all build ramp ramp-points sim sine test pytest signoff pending plots clean crossings mismatch-ramp
+.PHONY: all build ramp ramp-points overlap-options sim sine test pytest signoff pending plots clean crossings mismatch-ramp
 
 all: build
 
@@ -46,6 +46,15 @@ ramp-points: build
 	mkdir -p build/points
 	sed -n '1,/^# Whole converter/p' signoff/adc.toml | grep -v '^# Whole converter' > build/points/$(NAME).toml
 	printf '[[bench]]\nname    = "$(NAME)"\ncommand = "python3 scripts/ramp_bench.py points $(POINTS) --parts 1 --options \\"$(POINTS_OPTIONS)\\" $(BODY)"\ncell    = ["comparator", "ladder", "ota", "mdac_array", "clockgen"]\nminutes = 120\n' >> build/points/$(NAME).toml
+	signoff sim build/points/$(NAME).toml $(NAME) --corner $(CORNER)
+
+# The overlap bench with other solver options, outside the sign-off:
+#   make overlap-options NAME=loose OVERLAP_OPTIONS="klu" CORNER=ss_cold
+OVERLAP_OPTIONS ?= klu reltol=1e-4
+overlap-options: build
+	mkdir -p build/points
+	sed -n '1,/^# Whole converter/p' signoff/adc.toml | grep -v '^# Whole converter' > build/points/$(NAME).toml
+	printf '[[bench]]\nname    = "$(NAME)"\ncommand = "python3 scripts/overlap_bench.py --options \\"$(OVERLAP_OPTIONS)\\" $(BODY)"\ncell    = ["comparator", "ladder", "ota", "mdac_array", "clockgen"]\nminutes = 60\n' >> build/points/$(NAME).toml
 	signoff sim build/points/$(NAME).toml $(NAME) --corner $(CORNER)
 
 # ----------------------------------------------------------------------------

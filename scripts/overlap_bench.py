@@ -6,6 +6,7 @@
 coarse thresholds 1, 8 and 15, reads the fine flash, and prints max_error_lsb of the corrected codes.
 The range overlap must absorb every such error."""
 
+import argparse
 import csv
 import sys
 from pathlib import Path
@@ -14,12 +15,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from twostep import bench  # noqa: E402
 from twostep.codes import MeasurementError, code_centre, corrected_code, worst_error  # noqa: E402
+from twostep.netlist import body_resistance_off  # noqa: E402
 from twostep.waves import read_wrdata, value_at  # noqa: E402
 
 THRESHOLDS = (1, 8, 15)
 READ_AT    = 150e-9       # fine latches read this long after the rising edge of their own conversion
 RESIDUE_AT = 99.5e-9      # just before the fine sampling instant
 T_MOVE     = 150e-9       # thermometer moved in the phase before the conversion that uses it
+BLOCKS     = (("xclock", "clockgen"), ("xladder", "ladder"), ("xmdac", "mdac"), ("xfine", "flash_fine"))
+
+# The fine comparators decide on floating sampler plates, which drifted at ngspice's default reltol in an
+# earlier netlist, so the bench holds reltol at 1e-4 as the comparator bench does.
+OPTIONS = "klu reltol=1e-4"
 
 
 def cases():
@@ -46,7 +53,10 @@ def thermometer_sources(counts):
     return "\n".join(lines)
 
 
-def deck(env, levels, counts, stop):
+def deck(env, levels, counts, stop, options=OPTIONS, body_resistance=False):
+    netlists = [env["NETLIST"], bench.ROOT / "spice" / "adc_core.spice"]
+    alters = [] if body_resistance else [line for instance, cell in BLOCKS
+                                         for line in body_resistance_off(netlists, cell, instance)]
     taps = " ".join(f"tap{k}" for k in range(1, 32))
     therm = " ".join(f"t{i}" for i in range(15))
     fine = " ".join(f"f{j}" for j in range(31))
@@ -63,12 +73,12 @@ xfine resp resn {taps} vcm phi2 phi2e phi1 clkf
 + {fine}
 + vdda 0 vddd 0 flash_fine
 
-* The fine comparators decide on floating sampler plates, which drift at ngspice's default reltol, so
-* the bench holds reltol at 1e-4 as the comparator bench does.
-.options klu reltol=1e-4
+.options {options}
 .tran 1n {stop:.6e}
 .control
 save {' '.join(f'v(f{j})' for j in range(31))} v(resp) v(resn)
+* rbodymod = 0 on every MOSFET, as in the ramp
+{chr(10).join(alters)}
 run
 rusage all
 wrdata fine.txt {' '.join(f'v(f{j})' for j in range(31))}
@@ -78,12 +88,17 @@ wrdata residue.txt v(resp) v(resn)
 
 
 def main():
+    parser = argparse.ArgumentParser(prog="overlap_bench.py")
+    parser.add_argument("--options", default=OPTIONS)
+    parser.add_argument("--body-resistance", action="store_true", help="keep the kit's rbodymod = 1")
+    args = parser.parse_args()
     env = bench.environment()
     chosen = cases()
     levels = [0.0] * bench.SETTLE + [code_centre(code) for code, _ in chosen]
     counts = [8] * bench.SETTLE + [count for _, count in chosen]
     stop = bench.edge(len(levels) + 1)
-    _, cpu = bench.run_ngspice(env, deck(env, levels, counts, stop), "overlap")
+    _, cpu = bench.run_ngspice(env, deck(env, levels, counts, stop, args.options, args.body_resistance),
+                              "overlap")
     folder = Path(env["DIR"])
     waves = read_wrdata(folder / "fine.txt", [f"f{j}" for j in range(31)])
     supply = float(env["VDDD"])
@@ -109,6 +124,7 @@ def main():
         writer.writerows(rows)
     for code, count, ones, got in rows:
         print(f"code {code:3d}: d1 forced to {count:2d}, d2 = {ones:2d}, corrected {got:3d}")
+    print(f"options: {args.options}, body resistance {'on' if args.body_resistance else 'off'}")
     print(f"max_error_lsb = {worst}")
     print(f"cpu_s = {cpu:.1f}")
 

@@ -1,0 +1,80 @@
+# ============================================================================
+# test_benches.py   tests of the overlap and ramp bench decks
+# ============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import overlap_bench  # noqa: E402
+from twostep import bench  # noqa: E402
+from twostep.codes import MeasurementError  # noqa: E402
+
+CELLS = ["comparator", "ladder", "ota", "mdac_array", "clockgen"]
+
+
+@pytest.fixture
+def environment(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS))
+    return {"HEADER": "header.spice", "NETLIST": str(netlist), "DIR": str(tmp_path), "VDD": "1.8",
+            "VDDD": "1.8", "CORNER": "tt"}
+
+
+def overlap_deck(environment, **settings):
+    chosen = overlap_bench.cases()
+    levels = [0.0] * (bench.SETTLE + len(chosen))
+    counts = [8] * bench.SETTLE + [count for _, count in chosen]
+    return overlap_bench.deck(environment, levels, counts, bench.edge(len(levels) + 1), **settings)
+
+
+# ----------------------------------------------------------------------------
+# Overlap bench
+# ----------------------------------------------------------------------------
+def test_overlap_cases_sit_one_segment_off_either_side():
+    assert overlap_bench.cases() == [(23, 0), (8, 1), (135, 7), (120, 8), (247, 14), (232, 15)]
+
+
+def test_overlap_deck_turns_every_body_resistance_off(environment):
+    text = overlap_deck(environment)
+    alters = [line for line in text.splitlines() if line.startswith("alter @m.")]
+    assert len(alters) == 1789
+    assert len(set(alters)) == len(alters)
+    for instance, _ in overlap_bench.BLOCKS:
+        assert any(line.startswith(f"alter @m.{instance}.") for line in alters)
+    assert text.index(alters[-1]) < text.index("\nrun\n")
+    assert ".options klu reltol=1e-4\n" in text
+
+
+def test_overlap_deck_keeps_body_resistance_and_takes_options(environment):
+    text = overlap_deck(environment, options="klu", body_resistance=True)
+    assert "alter @m." not in text
+    assert ".options klu\n" in text
+
+
+def test_overlap_deck_without_a_block_fails(environment):
+    netlist = Path(environment["NETLIST"])
+    netlist.write_text(netlist.read_text().replace(".subckt clockgen", ".subckt clock_generator"))
+    with pytest.raises(MeasurementError, match="clockgen is not in the netlist"):
+        overlap_deck(environment)
+
+
+# ----------------------------------------------------------------------------
+# Ramp bench arguments
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("words, message", [
+    (["points", "15,16", "--settle", "0"], "--settle must be at least 1"),
+    (["points", "15,16", "--settle", "two"], "invalid int value"),
+    (["points", "15,16", "--step", "fast"], "invalid float value"),
+    (["points", "15,16", "--step", "0"], "--step must be positive"),
+])
+def test_ramp_bench_refuses_bad_arguments(words, message):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "ramp_bench.py"), *words],
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert message in result.stderr
