@@ -78,8 +78,10 @@ xadc vinp vinn vrefp vrefn vcm ibias clk
 
 {bench.logic_lines()}
 
-* KLU factors this netlist about three times faster than the default solver. In trials, step bounds of
-* 1, 4 and 6 ns took about as long as 2 ns.
+* KLU factors this netlist about three times faster than the default solver. The 2 ns step bound only
+* holds in the quiet parts of the cycle, which cost two Newton iterations a point. A 5 ns bound saved
+* 6 % of the CPU at tt but moved the plates read before the strobes by up to 2.7 mV, so it is not used.
+* Gear integration was slower, and no time point needs more than ngspice's 10 iterations (itl4).
 .options {options}
 .tran {step:.3e} {stop:.6e}
 .control
