@@ -49,7 +49,7 @@ ramp-points: build
 	signoff sim build/points/$(NAME).toml $(NAME) --corner $(CORNER)
 
 # The overlap bench with other solver options, outside the sign-off:
-#   make overlap-options NAME=loose OVERLAP_OPTIONS="klu" CORNER=ss_cold
+#   make overlap-options NAME=loose OVERLAP_OPTIONS="klu" CORNER=ss_cold BODY=--no-body-resistance
 OVERLAP_OPTIONS ?= klu reltol=1e-4
 overlap-options: build
 	mkdir -p build/points

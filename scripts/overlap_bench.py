@@ -53,7 +53,7 @@ def thermometer_sources(counts):
     return "\n".join(lines)
 
 
-def deck(env, levels, counts, stop, options=OPTIONS, body_resistance=False):
+def deck(env, levels, counts, stop, options=OPTIONS, body_resistance=True):
     netlists = [env["NETLIST"], bench.ROOT / "spice" / "adc_core.spice"]
     alters = [] if body_resistance else [line for instance, cell in BLOCKS
                                          for line in body_resistance_off(netlists, cell, instance)]
@@ -77,7 +77,8 @@ xfine resp resn {taps} vcm phi2 phi2e phi1 clkf
 .tran 1n {stop:.6e}
 .control
 save {' '.join(f'v(f{j})' for j in range(31))} v(resp) v(resn)
-* rbodymod = 0 on every MOSFET, as in the ramp
+* With rbodymod = 0 on every MOSFET this deck stopped at ss_hot with "timestep too small" 370 ns into
+* the supply ramp (73 Newton iterations a time point), so the bench keeps the kit's body resistances.
 {chr(10).join(alters)}
 run
 rusage all
@@ -90,7 +91,8 @@ wrdata residue.txt v(resp) v(resn)
 def main():
     parser = argparse.ArgumentParser(prog="overlap_bench.py")
     parser.add_argument("--options", default=OPTIONS)
-    parser.add_argument("--body-resistance", action="store_true", help="keep the kit's rbodymod = 1")
+    parser.add_argument("--no-body-resistance", dest="body_resistance", action="store_false",
+                        help="set rbodymod = 0 on every MOSFET")
     args = parser.parse_args()
     env = bench.environment()
     chosen = cases()

@@ -41,7 +41,7 @@ def test_overlap_cases_sit_one_segment_off_either_side():
 
 
 def test_overlap_deck_turns_every_body_resistance_off(environment):
-    text = overlap_deck(environment)
+    text = overlap_deck(environment, body_resistance=False)
     alters = [line for line in text.splitlines() if line.startswith("alter @m.")]
     assert len(alters) == 1789
     assert len(set(alters)) == len(alters)
@@ -52,16 +52,15 @@ def test_overlap_deck_turns_every_body_resistance_off(environment):
 
 
 def test_overlap_deck_keeps_body_resistance_and_takes_options(environment):
-    text = overlap_deck(environment, options="klu", body_resistance=True)
-    assert "alter @m." not in text
-    assert ".options klu\n" in text
+    assert "alter @m." not in overlap_deck(environment)
+    assert ".options klu\n" in overlap_deck(environment, options="klu")
 
 
 def test_overlap_deck_without_a_block_fails(environment):
     netlist = Path(environment["NETLIST"])
     netlist.write_text(netlist.read_text().replace(".subckt clockgen", ".subckt clock_generator"))
     with pytest.raises(MeasurementError, match="clockgen is not in the netlist"):
-        overlap_deck(environment)
+        overlap_deck(environment, body_resistance=False)
 
 
 # ----------------------------------------------------------------------------
