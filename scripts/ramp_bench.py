@@ -34,11 +34,14 @@ TRTOL       = 3           # time-step tolerance with the logic in the circuit; s
 PARTS       = 2           # the ramp runs as this many equal parts side by side
 PLATE_LEAD  = 0.2e-9      # plates read this long before their strobe crosses mid-supply
 FINE_STEP   = 0.03125     # fine threshold spacing on the residue (V)
+STEP        = 2e-9        # transient step, which also bounds the time step
 
-# ngspice's default reltol and chgtol. On the points beside coarse thresholds 1, 8 and 15, at tt and
-# ss_hot, they gave the codes, latch counts and residues of reltol 1e-4, with every sampler plate within
-# 0.12 mV of it before its strobe, for under half of its CPU. chgtol = 1e-16 brought the plates to within
-# 0.013 mV at tt and moved no decision, for 1.9 times the CPU.
+# ngspice's default reltol and chgtol. On the points beside coarse thresholds 1, 8 and 15 they gave the
+# codes, latch counts and residues of reltol 1e-4 at all four corners, for under 0.7 times its CPU. Every
+# sampler plate stayed within 0.12 mV of reltol 1e-4 before its strobe at tt, ss_hot and ff_cold. At
+# ss_cold the fine plates moved by up to 2.9 mV (1.3 mV on plates within 6 mV of their threshold) and
+# the coarse plates by up to 0.28 mV. chgtol = 1e-16 brought the plates to within 0.013 mV at tt and
+# moved no decision, for 1.9 times the CPU.
 OPTIONS = "klu"
 
 THERMOMETER = [f"t{i}" for i in range(15)]
@@ -54,7 +57,8 @@ def sine_amplitude():
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def deck(env, levels, stop, window_start, sine_start=None, options=OPTIONS, body_resistance=False, plates=()):
+def deck(env, levels, stop, window_start, sine_start=None, options=OPTIONS, body_resistance=False, plates=(),
+         step=STEP):
     """The bench; a sine is added in series to each input from sine_start on, if given."""
     frequency = SINE_BINS / SINE_SIZE / bench.PERIOD
     half = sine_amplitude() / 2 if sine_start is not None else 0.0
@@ -76,10 +80,12 @@ xadc vinp vinn vrefp vrefn vcm ibias clk
 
 {bench.logic_lines()}
 
-* KLU factors this netlist about three times faster than the default solver. In trials, step bounds of
-* 1, 4 and 6 ns took about as long as 2 ns.
+* KLU factors this netlist about three times faster than the default solver. The 2 ns step bound only
+* holds in the quiet parts of the cycle, which cost two Newton iterations a point. A 5 ns bound saved
+* 6 % of the CPU at tt but moved the plates read before the strobes by up to 2.7 mV, so it is not used.
+* Gear integration was slower, and no time point needs more than ngspice's 10 iterations (itl4).
 .options {options}
-.tran 2n {stop:.6e}
+.tran {step:.3e} {stop:.6e}
 .control
 save {' '.join(f'v({name})' for name in CODE_BITS + ['clk'] + THERMOMETER + FINE + ANALOG)}
 save {'v(inp_sine) v(inn_sine)' if sine_start is not None else ''} i(vdda) i(vddd) i(vrefp) v(vdda_in) v(vddd_in) {plate_nodes}
@@ -198,7 +204,7 @@ def read_plates(folder, nodes, points, supply):
     return readings
 
 
-def held_inputs(env, codes, parts, options=OPTIONS, body_resistance=False, probe=False):
+def held_inputs(env, codes, parts, options=OPTIONS, body_resistance=False, probe=False, step=STEP):
     """Convert the centres of codes in parts side by side, each from its own power-up."""
     inputs = [code_centre(code) for code in codes]
     if len(inputs) % parts:
@@ -215,7 +221,7 @@ def held_inputs(env, codes, parts, options=OPTIONS, body_resistance=False, probe
         levels = [chunk[0]] * bench.SETTLE + chunk
         stop = bench.edge(len(levels) + 1)
         text, _ = deck(env, levels, stop, bench.edge(bench.SETTLE), options=options,
-                       body_resistance=body_resistance, plates=nodes)
+                       body_resistance=body_resistance, plates=nodes, step=step)
         bench.link_logic(folder)
         jobs.append((folder, bench.start_ngspice(folder, text, "ramp")))
     points, powers, references, currents, plates = [], [], [], [], []
@@ -286,9 +292,9 @@ def ramp(env, parts):
     print(f"cpu_s = {cpu:.1f}")
 
 
-def points_mode(env, codes, parts, options, body_resistance):
-    points, averages, plates, cpu = held_inputs(env, codes, parts, options, body_resistance, probe=True)
-    print(f"options: {options}, body resistance {'on' if body_resistance else 'off'}")
+def points_mode(env, codes, parts, options, body_resistance, step):
+    points, averages, plates, cpu = held_inputs(env, codes, parts, options, body_resistance, probe=True, step=step)
+    print(f"options: {options}, step {step * 1e9:g} ns, body resistance {'on' if body_resistance else 'off'}")
     report(points, averages)
     write_points(Path(env["DIR"]) / "points_codes.csv", points)
     for point, found in zip(points, plates):
@@ -338,9 +344,16 @@ def main():
     parser.add_argument("--parts", type=int, default=PARTS)
     parser.add_argument("--options", default=OPTIONS)
     parser.add_argument("--body-resistance", action="store_true", help="keep the kit's rbodymod = 1")
+    parser.add_argument("--step", type=float, default=STEP, help="transient step and step bound (s)")
+    parser.add_argument("--settle", type=int, default=bench.SETTLE, help="conversions dropped after power-up")
     args = parser.parse_args()
     if args.parts < 1:
         parser.error("--parts must be at least 1")
+    if args.settle < 1:
+        parser.error("--settle must be at least 1")
+    if args.step <= 0:
+        parser.error("--step must be positive")
+    bench.SETTLE = args.settle
     if (args.mode == "points") != (args.codes is not None):
         parser.error("codes are given in points mode, and only there")
     env = bench.environment()
@@ -353,7 +366,7 @@ def main():
             codes = [int(word) for word in args.codes.split(",")]
         except ValueError:
             parser.error(f"codes '{args.codes}' are not a comma list of whole numbers")
-        points_mode(env, codes, args.parts, args.options, args.body_resistance)
+        points_mode(env, codes, args.parts, args.options, args.body_resistance, args.step)
 
 
 if __name__ == "__main__":
