@@ -140,7 +140,8 @@ in the following table (times after the clk edge that starts them, in ns).
 After the supplies reach their level the common-mode feedback needs several clock cycles to settle. The
 start-up bench shows the output common mode within 5 mV by the 8th amplify phase at every corner (startup
 bench, each corner, schematic). The first 8 conversions after the start of a 1 us supply ramp are
-invalid. The benches of the whole converter drop the first 12.
+invalid, and the benches of the whole converter drop exactly these 8. The wake-up time from the start of
+the supply ramp is therefore 1.6 us at 5 MS/s.
 
 7. Performance
 ==============

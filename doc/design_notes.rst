@@ -69,6 +69,12 @@ The following failures were met on the OTA and the capacitor array.
      - The small switched capacitors took many phases to lift 4 pF of sink gates.
      - Start-up followers of 16/0.5 um and the larger switched capacitors. The start-up bench reads
        settled by phase 8 at ss_cold, ss_hot and ff_cold.
+   * - At ff, 1.62 V and 85 C with slow passives (a crossing, outside the four corners) the mdac bench
+       read a gain of 7.855 and a settling error of 0.93 %.
+     - The OTA's DC gain fell to 59.8 dB. The input cascodes XM3 and XM4 (lvt, gate at ground) had 0.16 V
+       across them, with the fold node at 0.39 V, which is near their threshold at that corner.
+     - Not made in this revision. The fold nodes must come down or the cascodes' threshold up, and the
+       case stands in the pending list (crossings).
 
 1.2 Comparator and ladder
 -------------------------
@@ -151,6 +157,17 @@ The following failures were met on the comparator, the ladder and the flashes.
        its plates in one conversion and right with 22 mV in the next, on the same residue.
      - The overlap bench holds reltol at 1e-4, as the comparator and taps benches do. Every case is then
        corrected at every corner it ran at (see the run times).
+   * - Seed 3 of the mismatch ramp read code 219 as 221, with comparator 21 firing 17.3 mV below its
+       threshold.
+     - Not found. It is 5.4 times the fine comparators' offset sigma, so mismatch alone does not explain
+       it.
+     - Open, in the pending list (mismatch_ramp).
+   * - The nominal ramp at tt read codes 84, 196 and 219 one LSB off, with d2 one low or high.
+     - Not found. Short decks of code 84 alone and of code 80 then 84 at tt read d2 = 12, right, with
+       comparator 12's plates at -4.26 mV before its strobe, where the whole ramp had 2.6 mV. At ss_cold
+       the default reltol left fine plates up to 2.9 mV from reltol 1e-4 on six points (no decision
+       moved), which is the size of these margins, so the solver's tolerance is the first suspect.
+     - Open, in the pending list (fine_decision_margin). A whole ramp at tt at reltol 1e-4 is the test.
 
 1.3 Clock generator and logic
 -----------------------------
@@ -270,6 +287,27 @@ The following failures were in the benches and the simulation set-up.
        bench's settled phase, with the OTA in its real capacitor feedback. The loop bench takes its DC
        point from its own settled transient; the summing nodes and the CMFB node keep DC-only 1 GH
        chokes to that point, which are open at every analysed frequency, and the deck says so.
+   * - KLU made the mdac deck slower than the default solver.
+     - On 400 ns cuts of the deck at tt, KLU with the body resistances off took 2,063 Newton iterations
+       against 1,241 without it for the same 438 time points, and device evaluation is about 80 % of the
+       analysis, so the smaller matrix gains nothing.
+     - The decks that hold the OTA and the MDAC (mdac, loop, startup, ota_offset) use the default solver.
+       Clocks, cosim, comparator and taps use KLU. Every deck but tracking turns the body resistances off
+       through its include in benches/rbody, which scripts/body_alters.py writes and a test keeps current.
+   * - The tracking bench's figures moved with the body resistances off.
+     - Held values moved by at most 26 uV, but the third harmonic of 16 samples at -58 dBc is about 0.5 mV,
+       so the HD3 figures moved by 0.33 dB (MDAC) and 0.50 dB (coarse).
+     - The tracking bench keeps the kit's body resistances.
+   * - The overlap bench with the body resistances off stopped with a time step of 1.25e-21 s, 370 ns into
+       the supply ramp at ss_hot, and ran more than twice its former CPU at tt.
+     - Not found. No waveform was kept.
+     - The overlap bench keeps the kit's body resistances. It drops 8 conversions after power-up in
+       place of 12.
+   * - Device bypass was tried again on the current netlists for its CPU.
+     - On a short ramp deck at tt it saved 1.22 times the CPU but moved the residue's gain error from
+       -0.10 % to -2.2 %. ngspice's default is bypass off, which gave the same figures as the run
+       without the option.
+     - Bypass stays off.
 
 2. Run times
 ============

@@ -163,8 +163,9 @@ revision unless a case says otherwise.
      - serious
      - Default reltol and chgtol kept, after short decks of the points beside coarse thresholds 1, 8 and 15
        gave the codes of reltol 1e-4.
-     - ramp points bench at tt and ss_hot: same codes, latch counts and residues as reltol 1e-4, plates
-       within 0.12 mV; ss_cold and ff_cold not compared
+     - ramp points bench on the six points beside coarse thresholds 1, 8 and 15 at every corner: same
+       codes, latch counts and residues as reltol 1e-4; plates within 0.12 mV at tt and ss_hot and 0.049 mV
+       at ff_cold, but fine plates up to 2.9 mV apart at ss_cold (no decision moved)
    * - RV-05
      - The ramp could not see an error below 0.5 LSB.
      - serious
@@ -200,14 +201,16 @@ revision unless a case says otherwise.
    * - DR-14
      - The simulation budget was half of what the first cut measured.
      - serious
-     - Body resistances off in the ramp (1.24 times), one power-up (14 % less), 264 fewer comparator devices.
-     - ramp in the CI run: 42 to 63 CPU minutes a corner against 30; the whole sign-off about 490 CPU
-       minutes against 240 (design notes); unmet and listed (ramp_run_time)
+     - Body resistances off in the ramp (1.24 times) and in every deck but tracking, one power-up (14 %
+       less), 8 start-up conversions in place of 12, 264 fewer comparator devices.
+     - ramp at ff_cold after the changes: 3,817 CPU s (64 minutes) against 30; the whole sign-off's CPU
+       in the design notes, section 2; unmet after three attempts and listed (ramp_run_time)
    * - DR-15
      - Points beside the coarse thresholds rarely reach the correction without mismatch.
      - moderate
      - The mismatch ramp (three fixed seeds at tt) is a make target outside CI.
-     - make mismatch-ramp: not run on these netlists (pending: mismatch_ramp)
+     - make mismatch-ramp on commit 0cee7f5: the overlap acted on 10 to 12 points a seed, each within 1
+       LSB; seed 3 read one other point 2 LSB off (listed, mismatch_ramp)
    * - DR-16
      - The power table was out of date.
      - minor
