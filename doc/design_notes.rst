@@ -160,14 +160,17 @@ The following failures were met on the comparator, the ladder and the flashes.
    * - Seed 3 of the mismatch ramp read code 219 as 221, with comparator 21 firing 17.3 mV below its
        threshold.
      - Not found. It is 5.4 times the fine comparators' offset sigma, so mismatch alone does not explain
-       it.
+       it. The seed ran at the default reltol, which moved fine decisions in the nominal ramp (below).
      - Open, in the pending list (mismatch_ramp).
    * - The nominal ramp at tt read codes 84, 196 and 219 one LSB off, with d2 one low or high.
-     - Not found. Short decks of code 84 alone and of code 80 then 84 at tt read d2 = 12, right, with
-       comparator 12's plates at -4.26 mV before its strobe, where the whole ramp had 2.6 mV. At ss_cold
-       the default reltol left fine plates up to 2.9 mV from reltol 1e-4 on six points (no decision
-       moved), which is the size of these margins, so the solver's tolerance is the first suspect.
-     - Open, in the pending list (fine_decision_margin). A whole ramp at tt at reltol 1e-4 is the test.
+     - Numerical error of the fine decisions at ngspice's default reltol. The whole 64-point ramp at tt
+       with reltol 1e-4 (netlists of commit 0cee7f5, 12 start-up conversions, 5,794 CPU s against 2,641)
+       read every code right, with d2 = 12, 12 and 19 at those points and residues within 11 uV of the
+       default run. Short decks of code 84 alone and of code 80 then 84 also read it right at the default
+       reltol, with comparator 12's plates at -4.26 mV before its strobe, where the whole ramp had 2.6 mV.
+     - Open. The ramp keeps the default reltol for its CPU, so its figure at tt is pessimistic by one LSB.
+       A setting that holds the fine decisions on the whole ramp at less than twice the CPU is still to
+       be found (ramp_tolerance in the pending list). Seed 3 of the mismatch ramp may be the same case.
 
 1.3 Clock generator and logic
 -----------------------------
@@ -517,8 +520,9 @@ moves codes by one, which is why most of the points that read one high lie in se
 Seed 3 misses with 2 LSB at code 219, read as 221 with d1 = 13 and d2 = 21. Its residue of 138.5 mV lay
 17.3 mV below fine threshold 21 (155.8 mV at this reference), and comparator 21 fired. That is 5.4 times
 the fine comparators' offset sigma of 3.22 mV, so it is not explained by the comparator's mismatch alone.
-It stands in the pending list (mismatch_ramp) beside the nominal ramp's fine decisions at tt
-(fine_decision_margin).
+The seeds ran at ngspice's default reltol, which moved three fine decisions of the nominal ramp at tt
+(section 1.2), so this point may be the same numerical case. It stands in the pending list
+(mismatch_ramp).
 
 5. Near-Nyquist sine
 ====================

@@ -165,7 +165,9 @@ revision unless a case says otherwise.
        gave the codes of reltol 1e-4.
      - ramp points bench on the six points beside coarse thresholds 1, 8 and 15 at every corner: same
        codes, latch counts and residues as reltol 1e-4; plates within 0.12 mV at tt and ss_hot and 0.049 mV
-       at ff_cold, but fine plates up to 2.9 mV apart at ss_cold (no decision moved)
+       at ff_cold, but fine plates up to 2.9 mV apart at ss_cold (no decision moved); the whole ramp at tt
+       at reltol 1e-4 read 0 LSB where the default read 1 LSB (three fine decisions), so the default is not
+       shown safe on the whole ramp; open and listed (ramp_tolerance)
    * - RV-05
      - The ramp could not see an error below 0.5 LSB.
      - serious
