@@ -155,7 +155,7 @@ spread over the full scale. The transfer plot below comes from the first cut's r
 
 The results of every row, with the run that made each, are listed in the table of the README. The
 residue path and the reference are characterized by the figures below, from the ramp bench in the whole
-CI run of this revision on the schematic.
+CI run of commit 5d12b44 on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -168,13 +168,13 @@ CI run of this revision on the schematic.
      - ff_cold
    * - points corrected by the range overlap, of 64
      - 10
-     - 14
-     - 1
+     - 13
+     - 0
      - 10
    * - residue offset, referred to the input (LSB)
      - 0.0002
      - -0.0001
-     - -0.0003
+     - -0.0002
      - 0.0000
    * - residue gain error (%)
      - -0.17
@@ -183,8 +183,8 @@ CI run of this revision on the schematic.
      - -0.18
    * - worst residue error, referred to the input (LSB)
      - 0.016
-     - 0.034
-     - 0.040
+     - 0.032
+     - 0.030
      - 0.029
    * - reference current from vrefp (uA)
      - 80.9

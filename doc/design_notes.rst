@@ -316,95 +316,108 @@ The following failures were in the benches and the simulation set-up.
 ============
 
 The CPU time of every bench of this revision is listed below, in seconds on one thread. The ramp and
-overlap figures are the cpu_s that those command benches printed in the whole CI run on a fresh clone
-(eight cores, eight to ten simulations at once). The other figures come from single runs of
-`signoff sim signoff/adc.toml BENCH --corner CORNER`, timed as whole commands while six to eight other
-simulations ran, on the residue amplifier of this revision. Mismatch benches give the total of their 30
-samples. A dash marks a corner at which no timed run was made.
+overlap figures are the cpu_s that these command benches printed in the whole CI run of commit 5d12b44 on a
+fresh clone (eight cores, eight to ten simulations at once). The deck figures are the user time of
+`signoff sim signoff/adc.toml BENCH --corner CORNER -j 1`, parse included, taken on the same benches while
+four to nine other simulations ran, so all figures carry some contention. Mismatch benches give the total
+of their 30 samples and run at tt only. A dash marks a corner at which the bench does not run, and n/r one
+at which no timed run of this revision was made.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 19 19 19 19
+   :widths: 28 18 18 18 18
 
    * - bench
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
-   * - ramp, one power-up, body resistances off
-     - 2641
-     - 2698
-     - 2553
-     - 3809
-   * - overlap
-     - 987
-     - 917
-     - 958
-     - 1088
-   * - mdac (2.6 us from a supply ramp)
-     - 736
-     - -
-     - 656
-     - -
-   * - loop
-     - 347
-     - 328
-     - 313
-     - 613
-   * - startup
-     - -
-     - 631
-     - 550
-     - 708
-   * - comparator, 30 samples
-     - 665
-     - 615
-     - -
-     - -
-   * - taps
-     - 237
-     - 266
-     - 211
-     - 284
-   * - tracking (from a supply ramp)
-     - -
-     - 1026
-     - -
-     - -
+   * - ramp (8 start-up conversions, one power-up, body resistances off)
+     - 2518
+     - 2634
+     - 2421
+     - 3544
+   * - overlap (reltol 1e-4, kit body resistances, 8 start-up conversions)
+     - 831
+     - 758
+     - 842
+     - 947
+   * - mdac (body resistances off)
+     - 380
+     - 339
+     - 352
+     - 721
+   * - mdac again under the planted fault
+     - about 380
+     - about 339
+     - about 352
+     - about 721
+   * - loop (body resistances off)
+     - 161
+     - 166
+     - 150
+     - 448
+   * - startup (body resistances off, stops after phase 16)
+     - n/r
+     - 319
+     - 317
+     - 359
+   * - comparator, 30 samples (KLU, body resistances off)
+     - 518
+     - \-
+     - \-
+     - \-
+   * - ota_offset, 30 samples (body resistances off)
+     - n/r (134 for 6 samples)
+     - \-
+     - \-
+     - \-
+   * - taps (KLU, body resistances off)
+     - 90
+     - 99
+     - 81
+     - 110
+   * - tracking (kit body resistances)
+     - \-
+     - 983
+     - \-
+     - \-
    * - clocks
-     - -
-     - 49
-     - -
-     - 46
+     - 25
+     - 38
+     - 38
+     - 37
    * - cosim
-     - -
-     - 55
-     - -
-     - 66
+     - 31
+     - 32
+     - 33
+     - 35
    * - noise (27 C and 85 C)
      - 70
-     - not in a row
-     - not in a row
-     - not in a row
-   * - ota_offset, 30 samples
-     - 984
-     - not in a row
-     - not in a row
-     - not in a row
+     - \-
+     - \-
+     - \-
 
-The whole sign-off holds about 490 CPU minutes by these figures: the four ramps 195, the overlap bench 66,
-the residue amplifier's benches with the planted fault's four mdac reruns about 165, the rest about 65.
-That is twice the plan's 240, so CI cannot land within 120 minutes on a machine of two cores. On the eight
-cores of this machine the whole CI run on a fresh clone took 84 minutes (5018 s). The mdac, loop and ota_offset benches became
-dearer because they now start from a supply ramp or a settled transient instead of an ideal servo.
+By these figures the whole sign-off holds about 387 CPU minutes against the plan's 240. The four ramps
+take 185 minutes against 120 (30 a corner), and everything else about 202 against 120: the overlap bench
+56, the mdac bench with the fault's reruns 60, the startup and loop benches 38, tracking 16, the mismatch
+benches 20 and the rest 12. The startup figure at tt and the ota_offset figure are estimates from the
+other corners and from six samples. On the eight cores of this machine the whole CI run took 74 minutes
+(4,445 s), with one further simulation running beside it, so on two cores it cannot land within 120.
 
-The ramp costs about 37 CPU seconds a conversion: at tt on the first cut's netlists it took 446 timepoints
-and 2,070 Newton iterations a conversion, at 18 ms an iteration. Three levers were taken, each shown to
-give the same codes on short decks at tt: the body resistances off (1.24 times), one power-up in place of
-two halves (14 % fewer conversions), and 264 fewer comparator devices (2,320 MOSFETs with the 64 dummy
-devices of the capacitor array, against 2,520). The start-up bench now settles by the 8th phase at every
-corner, so the ramp could drop 8 conversions in place of 12; that is not yet done. ramp_run_time stays in
-the pending list with these figures.
+The levers taken in this revision were, each shown on one corner to give the same figures: the body
+resistances off in every deck but tracking (mdac 564 to 380 s at tt, loop 674 to 448 s at ff_cold), KLU
+where it was faster (taps 263 to 110 s), the startup deck stopping after its last read phase, and 8
+start-up conversions in place of 12 in the ramp and overlap benches (5 % fewer Newton iterations). The
+ramp's cost sits at the clock and strobe edges: about 240 of the 370 accepted time points a conversion
+fall there, every rejected time point is a truncation-error rejection (itl4 = 30 changed nothing), and
+device evaluation is about 80 % of the analysis. Gear integration was slower, a 5 ns step bound moved
+plates by up to 2.7 mV, and device bypass moved the residue's gain. The comparators' device count is the
+lever left. ramp_run_time stays in the pending list after its third attempt.
+
+The whole ramp at tt at reltol 1e-4, which reads every code right where the default reltol reads three
+fine decisions wrong (section 1.2), took 5,794 CPU s, 2.2 times the default. The sine bench (outside
+CI) takes 1,013 to 1,425 s a corner and a mismatch ramp seed about 3,020 s as two halves.
 
 3. Crossings
 ============

@@ -123,7 +123,9 @@ Each was checked by the shortest run that shows it.
 The first cut was reviewed against its own runs, and the plan's sections 4 and 5 were revised after it. The
 revision itself was read by one reviewer by arithmetic (DR-13 to DR-16). Each case below names the run that
 covers it. Runs are single benches at one corner (`signoff sim`) on the schematic, with the netlists of this
-revision unless a case says otherwise.
+revision unless a case says otherwise. "The CI run" is the whole CI run of commit 8e7c96f on a fresh
+clone. The run of commit 5d12b44, after the cost work of DR-14, repeated its verdicts with the figures of
+the README.
 
 .. list-table::
    :header-rows: 1
