@@ -71,8 +71,9 @@ The following failures were met on the OTA and the capacitor array.
        settled by phase 8 at ss_cold, ss_hot and ff_cold.
    * - At ff, 1.62 V and 85 C with slow passives (a crossing, outside the four corners) the mdac bench
        read a gain of 7.855 and a settling error of 0.93 %.
-     - The OTA's DC gain fell to 59.8 dB. The input cascodes XM3 and XM4 (lvt, gate at ground) had 0.16 V
-       across them, with the fold node at 0.39 V, which is near their threshold at that corner.
+     - The OTA's DC gain fell to 59.8 dB. The input cascodes XM3 and XM4 (lvt, gate at ground) are in
+       triode there: the loop bench's operating point gives them 0.157 V across against a Vdsat of
+       0.268 V, with a threshold of 0.271 V and the fold node at 0.39 V, and gm/gds of only 1.5.
      - Not made in this revision. The fold nodes must come down or the cascodes' threshold up, and the
        case stands in the pending list (crossings).
 
@@ -470,8 +471,10 @@ against 70.1 to 74.4 dB at the four corners, and in the mdac bench the summing n
 under a held residue of -0.206 V, a gain of about 690. The node voltages of that bench show the input
 cascodes XM3 and XM4, lvt pfets with their gates at ground, with the source at 0.550 V and the drain (the
 fold node) at 0.393 V. A pfet with its gate at ground stays saturated only while its drain is below its
-threshold magnitude, which is lowest for ff devices at 85 C, so the 0.16 V across these cascodes points
-to them leaving saturation. Their threshold was not read out device by device. The fix has to lower the
+threshold magnitude, which is lowest for ff devices at 85 C. The operating point of the loop bench at
+ff_hot_low (read out after the run above, from the same deck) confirms it: XM3 has 0.157 V across it
+against a Vdsat of 0.268 V, a threshold of 0.271 V and gm/gds of 1.5, while the input pair (0.250 V
+against 0.177 V) and the output cascode XM7 (0.410 V against 0.110 V) stay saturated. The fix has to lower the
 fold nodes or raise the cascodes' threshold while keeping the pair's source-drain voltage at ss_cold, and
 it must come before the OTA is drawn. It is not made in this revision, and the case stands in the pending
 list (crossings).
