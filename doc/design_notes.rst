@@ -474,7 +474,10 @@ fold node) at 0.393 V. A pfet with its gate at ground stays saturated only while
 threshold magnitude, which is lowest for ff devices at 85 C. The operating point of the loop bench at
 ff_hot_low (read out after the run above, from the same deck) confirms it: XM3 has 0.157 V across it
 against a Vdsat of 0.268 V, a threshold of 0.271 V and gm/gds of 1.5, while the input pair (0.250 V
-against 0.177 V) and the output cascode XM7 (0.410 V against 0.110 V) stay saturated. The fix has to lower the
+against 0.177 V) and the output cascode XM7 (0.410 V against 0.110 V) stay saturated. At tt XM3 has
+0.308 V against 0.200 V and a threshold of 0.471 V. A trial loop bench without XM3 and XM4 (pair drains on
+the fold nodes) gave 60.4 dB at tt and 57.2 dB at ff_hot_low, so the pair's cascodes must stay, with a gate
+bias that follows their threshold. The fix has to lower the
 fold nodes or raise the cascodes' threshold while keeping the pair's source-drain voltage at ss_cold, and
 it must come before the OTA is drawn. It is not made in this revision, and the case stands in the pending
 list (crossings).
