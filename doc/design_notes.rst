@@ -170,8 +170,10 @@ The following failures were met on the comparator, the ladder and the flashes.
        default run. Short decks of code 84 alone and of code 80 then 84 also read it right at the default
        reltol, with comparator 12's plates at -4.26 mV before its strobe, where the whole ramp had 2.6 mV.
      - Open. The ramp keeps the default reltol for its CPU, so its figure at tt is pessimistic by one LSB.
-       A setting that holds the fine decisions on the whole ramp at less than twice the CPU is still to
-       be found (ramp_tolerance in the pending list). Seed 3 of the mismatch ramp may be the same case.
+       The whole ramp at tt at reltol 3e-4 (commit 8d33bbb, 8 start-up conversions) also read every code
+       right, with d2 = 12 at codes 36, 84, 180 and 196, for 3,808 CPU s against 2,518 at the default
+       (1.51 times). That setting is the candidate, still to be shown at the other corners
+       (ramp_tolerance in the pending list). Seed 3 of the mismatch ramp may be the same case.
 
 1.3 Clock generator and logic
 -----------------------------
@@ -417,7 +419,8 @@ plates by up to 2.7 mV, and device bypass moved the residue's gain. The comparat
 lever left. ramp_run_time stays in the pending list after its third attempt.
 
 The whole ramp at tt at reltol 1e-4, which reads every code right where the default reltol reads three
-fine decisions wrong (section 1.2), took 5,794 CPU s, 2.2 times the default. The sine bench (outside
+fine decisions wrong (section 1.2), took 5,794 CPU s with 12 start-up conversions, 2.2 times the default.
+At reltol 3e-4 with 8 start-up conversions it also read every code right, in 3,808 CPU s (1.51 times). The sine bench (outside
 CI) takes 1,013 to 1,425 s a corner and a mismatch ramp seed about 3,020 s as two halves.
 
 3. Crossings
