@@ -72,8 +72,9 @@ The ramp also prints the residue path's analog error referred to the input. Over
 CI run the residue offset is within 0.0002 LSB, its gain error within -0.32 to +0.29 %, and its worst
 point 0.032 LSB. The overlap corrected 10, 13, 0 and 10 of the 64 points at tt, ss_cold, ss_hot and
 ff_cold. The ramp runs at ngspice's default reltol for its CPU. The same ramp at tt at reltol 1e-4 (commit
-0cee7f5, outside CI) read every code right, so the one-LSB codes at tt are the solver's, and that setting
-is not yet shown safe on the whole ramp (ramp_tolerance). Every item that failed stands in
+0cee7f5, outside CI) read every code right, and so did it at reltol 3e-4 (commit 8d33bbb) for 1.5 times the CPU. The
+one-LSB codes at tt are therefore the solver's, and the default setting is not shown safe on the whole
+ramp (ramp_tolerance). Every item that failed stands in
 `signoff/pending`, with its reason.
 
 ## Set-up and use
