@@ -41,7 +41,8 @@ STEP        = 2e-9        # transient step, which also bounds the time step
 # sampler plate stayed within 0.12 mV of reltol 1e-4 before its strobe at tt, ss_hot and ff_cold. At
 # ss_cold the fine plates moved by up to 2.9 mV (1.3 mV on plates within 6 mV of their threshold) and
 # the coarse plates by up to 0.28 mV. chgtol = 1e-16 brought the plates to within 0.013 mV at tt and
-# moved no decision, for 1.9 times the CPU.
+# moved no decision, for 1.9 times the CPU. On the whole ramp at tt, though, the default read three fine
+# decisions wrong that reltol 3e-4 (1.5 times the CPU) and 1e-4 read right, so it is kept for cost only.
 OPTIONS = "klu"
 
 THERMOMETER = [f"t{i}" for i in range(15)]
