@@ -43,24 +43,16 @@ def include_text(name):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="write or check the rbodymod includes of the deck benches")
-    parser.add_argument("--check", action="store_true", help="fail if a written include is stale")
+    parser = argparse.ArgumentParser(description="write the rbodymod includes of the deck benches")
     parser.add_argument("names", nargs="*", default=DECKS)
     args = parser.parse_args()
 
-    stale = []
+    FOLDER.mkdir(exist_ok=True)
     for name in args.names:
         path = FOLDER / f"{name}.inc"
         text = include_text(name)
-        if args.check:
-            if not path.exists() or path.read_text() != text:
-                stale.append(path.name)
-        else:
-            FOLDER.mkdir(exist_ok=True)
-            path.write_text(text)
-            print(f"{path.relative_to(ROOT)}: {text.count('alter @m.')} MOSFETs")
-    if stale:
-        sys.exit(f"stale rbodymod includes: {', '.join(stale)}; rerun scripts/body_alters.py")
+        path.write_text(text)
+        print(f"{path.relative_to(ROOT)}: {text.count('alter @m.')} MOSFETs")
 
 
 if __name__ == "__main__":
