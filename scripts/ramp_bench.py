@@ -36,14 +36,11 @@ PLATE_LEAD  = 0.2e-9      # plates read this long before their strobe crosses mi
 FINE_STEP   = 0.03125     # fine threshold spacing on the residue (V)
 STEP        = 2e-9        # transient step, which also bounds the time step
 
-# ngspice's default reltol and chgtol. On the points beside coarse thresholds 1, 8 and 15 they gave the
-# codes, latch counts and residues of reltol 1e-4 at all four corners, for under 0.7 times its CPU. Every
-# sampler plate stayed within 0.12 mV of reltol 1e-4 before its strobe at tt, ss_hot and ff_cold. At
-# ss_cold the fine plates moved by up to 2.9 mV (1.3 mV on plates within 6 mV of their threshold) and
-# the coarse plates by up to 0.28 mV. chgtol = 1e-16 brought the plates to within 0.013 mV at tt and
-# moved no decision, for 1.9 times the CPU. On the whole ramp at tt, though, the default read three fine
-# decisions wrong that reltol 3e-4 (1.5 times the CPU) and 1e-4 read right, so it is kept for cost only.
-OPTIONS = "klu"
+# reltol 3e-4. At ngspice's default reltol the whole ramp at tt read three fine decisions wrong that
+# reltol 3e-4 (1.5 times the CPU) and 1e-4 (2.2 times) read right: the floating sampler plates of the
+# fine comparators drift in the solver. chgtol = 1e-16 held the plates within 0.013 mV at tt and moved
+# no decision, for 1.9 times the CPU. The design notes (section 1.2) hold the runs at every corner.
+OPTIONS = "klu reltol=3e-4"
 
 THERMOMETER = [f"t{i}" for i in range(15)]
 FINE        = [f"f{j}" for j in range(31)]
