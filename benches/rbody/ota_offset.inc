@@ -495,7 +495,12 @@ alter @m.xdut.xota.xmrc.msky130_fd_pr__nfet_01v8_lvt[rbodymod]=0
 alter @m.xdut.xota.xmrn.msky130_fd_pr__nfet_01v8[rbodymod]=0
 alter @m.xdut.xota.xmv.msky130_fd_pr__pfet_01v8[rbodymod]=0
 alter @m.xdut.xota.xmvc.msky130_fd_pr__pfet_01v8[rbodymod]=0
-alter @m.xdut.xota.xmvn.msky130_fd_pr__nfet_01v8_lvt[rbodymod]=0
+alter @m.xdut.xota.xmva.msky130_fd_pr__nfet_01v8_lvt[rbodymod]=0
+alter @m.xdut.xota.xmvb.msky130_fd_pr__nfet_01v8_lvt[rbodymod]=0
+alter @m.xdut.xota.xmvr.msky130_fd_pr__pfet_01v8_lvt[rbodymod]=0
+alter @m.xdut.xota.xmvs.msky130_fd_pr__nfet_01v8[rbodymod]=0
+alter @m.xdut.xota.xmg.msky130_fd_pr__pfet_01v8_lvt[rbodymod]=0
+alter @m.xdut.xota.xmgs.msky130_fd_pr__nfet_01v8[rbodymod]=0
 alter @m.xdut.xota.xmt.msky130_fd_pr__pfet_01v8[rbodymod]=0
 alter @m.xdut.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[rbodymod]=0
 alter @m.xdut.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[rbodymod]=0
