@@ -99,8 +99,28 @@ rdcn sumn vcmi 1g noisy=0
 rfbp outn sump 10g noisy=0
 rfbn outp sumn 10g noisy=0
 
+* The CMFB node holds only charge, so the .op has no level for it and left the outputs 0.2 V off vcm.
+* This DC-only 1 GH choke holds it at the level, found by bisection, at which the outputs' common mode
+* sits at vcm, where the switched-capacitor CMFB holds it while converting (start-up bench: within
+* 1.5 mV). The choke is open at every analysed frequency (0.6 Pohm at 100 kHz).
+vhcmfb holdcmfb 0 0
+lcmfb  holdcmfb xota.vcmfb 1e9
+
 .control
-op
+set low = 0.2
+set high = 1.4
+repeat 24
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alter vhcmfb dc = $middle
+  op
+  let common = (v(outp) + v(outn)) / 2 - v(vcm)
+  if common > 0
+    set low = "$middle"
+  else
+    set high = "$middle"
+  end
+end
 print v(kit_ca) v(kit_dw)
 let residue_dc = 1000*(v(outp)-v(outn))
 let common_dc = 1000*((v(outp)+v(outn))/2-v(vcm))

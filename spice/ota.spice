@@ -25,7 +25,7 @@ XMND   vbnc  vbnc  vssa  vssa  sky130_fd_pr__nfet_01v8_lvt w=1   l=3    ad=0.29 
 * input pair's current density, which puts the tail units at the Vsd of the
 * real tail.
 XMRT   rcs   vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3 mult=3
-XMRI   vbn   vcmi  rcs   rcs   sky130_fd_pr__pfet_01v8_lvt w=20  l=0.35 ad=2.9  as=2.9  pd=20   ps=20
+XMRI   vbn   vcmi  rcs   rcs   sky130_fd_pr__pfet_01v8_lvt w=27  l=0.35 ad=3.9  as=3.9  pd=27   ps=27
 XMRC   vbn   vbnc  rn1   vssa  sky130_fd_pr__nfet_01v8_lvt w=30  l=1    ad=4.35 as=4.35 pd=30   ps=30   $ same current density as the main cascodes
 XMRN   rn1   vbn   vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=3    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=3 mult=3
 
@@ -45,7 +45,7 @@ XMV    vm1   vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 
 XMVC   va    vbpc  vm1   vdda  sky130_fd_pr__pfet_01v8     w=20  l=0.5  ad=2.9  as=2.9  pd=20   ps=20
 XMVA   va    va    vn1   vssa  sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ two diodes near 0.9 uA/um put va at 1.15 V at tt
 XMVB   vn1   vn1   vssa  vssa  sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
-XMVR   vcmi  vcmi  va    va    sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.02 as=1.02 pd=7.08 ps=7.08 $ 5 uA at the pair's 1.45 uA/um
+XMVR   vcmi  vcmi  va    va    sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 ad=1.36 as=1.36 pd=9.48 ps=9.48 $ 5 uA at the pair's 1.45 uA/um
 XMVS   vcmi  ibias vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=6    ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the unit's current; sets only a density
 XMG    vbpi  vbpi  va    va    sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1    ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about 4 times the cascodes' density, so its |Vgs| is 0.3 V above theirs
 XMGS   vbpi  ibias vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=6    ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -55,8 +55,8 @@ XCV    vcmi  vssa  sky130_fd_pr__cap_mim_m3_1 w=20 l=20                         
 * Input pair with its cascodes
 * ----------------------------------------------------------------------------
 XMT    cs    vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=72 mult=72 $ 720 uA nominal
-XM1    d1    inp   cs    cs    sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 ad=34.8 as=34.8 pd=240 ps=240  $ 84 um2 for offset; a wider pair adds more input capacitance than gm
-XM2    d2    inn   cs    cs    sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 ad=34.8 as=34.8 pd=240 ps=240
+XM1    d1    inp   cs    cs    sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 ad=46.4 as=46.4 pd=320 ps=320  $ 84 um2 for offset; a wider pair adds more input capacitance than gm
+XM2    d2    inn   cs    cs    sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 ad=46.4 as=46.4 pd=320 ps=320
 XM3    fn    vbpi  d1    d1    sky130_fd_pr__pfet_01v8_lvt w=300 l=1    ad=43.5 as=43.5 pd=300  ps=300  $ lifts the fold-node resistance; its gate holds the pair near 0.3 V Vsd
 XM4    fp    vbpi  d2    d2    sky130_fd_pr__pfet_01v8_lvt w=300 l=1    ad=43.5 as=43.5 pd=300  ps=300
 
