@@ -93,13 +93,15 @@ xladder vrefp vrefn {taps} 0 ladder
 xfine outp outn {taps} vcm phi2 phi2e phi1 clkf {fine} vdda 0 vddd 0 flash_fine
 
 * The summing nodes float in the amplify phase; these noiseless resistors give them a DC point only.
-* Junction leakage through 1 Tohm railed the outputs at 27 C, so the DC gain of this network is kept at 10.
+* Each feedback resistor runs from an output to the summing node of its own Cf (outp to sump), so the
+* DC loop is negative, as the capacitors' is; crossed, they had railed the outputs. Junction leakage
+* through 1 Tohm railed the outputs at 27 C, so the DC gain of this network is kept at 10.
 rdcp sump vcmi 1g noisy=0
 rdcn sumn vcmi 1g noisy=0
-rfbp outn sump 10g noisy=0
-rfbn outp sumn 10g noisy=0
+rfbp outp sump 10g noisy=0
+rfbn outn sumn 10g noisy=0
 
-* The CMFB node holds only charge, so the .op has no level for it and left the outputs 0.2 V off vcm.
+* The CMFB node holds only charge, so the .op has no level for it.
 * This DC-only 1 GH choke holds it at the level, found by bisection, at which the outputs' common mode
 * sits at vcm, where the switched-capacitor CMFB holds it while converting (start-up bench: within
 * 1.5 mV). The choke is open at every analysed frequency (0.6 Pohm at 100 kHz).
@@ -127,11 +129,10 @@ let common_dc = 1000*((v(outp)+v(outn))/2-v(vcm))
 echo "residue_dc_mv = $&residue_dc"
 echo "output_cm_dc_mv = $&common_dc"
 noise v(outp,outn) vinp dec 20 {BAND[0]} {BAND[1]}
-setplot noise2
+* the integrated plot is the current one after each noise analysis
 echo "amplify_out_uv = $&onoise_total"
 setplot const
 noise v(tap1,tap31) vinp dec 20 {BAND[0]} {BAND[1]}
-setplot noise4
 echo "ladder_out_uv = $&onoise_total"
 .endc
 """
