@@ -35,17 +35,17 @@ XMRN   rn1   vbn   vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=3    ad=0.87 
 * va is a replica of the tail node cs: two stacked nlvt diodes, which sit
 * higher where the pfets are slow and lower where they are fast. vcmi is va
 * less the |Vgs| of a pfet at the pair's current density, so the real tail
-* node settles at va at every corner: 1.05 V at ff, 85 C (enough for the pair
+* node settles at va at every corner: 1.01 V at ff, 85 C (enough for the pair
 * and its cascode) and 1.29 V at ss, -40 C (0.33 V left for the tail at
 * 1.62 V). vbpi is va less the |Vgs| of a pfet at about four times the
-* cascodes' density, so the pair cascodes' sources sit 0.29 to 0.32 V below
+* cascodes' density, so the pair cascodes' sources sit 0.31 to 0.32 V below
 * the tail node, whatever their threshold. With their gates at ground they
 * went into triode at ff, 85 C (threshold 0.27 V against a fold node at 0.39 V).
 XMV    vm1   vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2 $ 20 uA: 10 uA stack, 5 uA a follower
 XMVC   va    vbpc  vm1   vdda  sky130_fd_pr__pfet_01v8     w=20  l=0.5  ad=2.9  as=2.9  pd=20   ps=20
 XMVA   va    va    vn1   vssa  sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ two diodes near 0.9 uA/um put va at 1.15 V at tt
 XMVB   vn1   vn1   vssa  vssa  sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
-XMVR   vcmi  vcmi  va    va    sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 ad=1.36 as=1.36 pd=9.48 ps=9.48 $ 5 uA at the pair's 1.45 uA/um
+XMVR   vcmi  vcmi  va    va    sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 ad=1.36 as=1.36 pd=9.48 ps=9.48 $ 5 uA at the pair's 1.08 uA/um
 XMVS   vcmi  ibias vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=6    ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the unit's current; sets only a density
 XMG    vbpi  vbpi  va    va    sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1    ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about 4 times the cascodes' density, so its |Vgs| is 0.3 V above theirs
 XMGS   vbpi  ibias vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=6    ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -55,7 +55,7 @@ XCV    vcmi  vssa  sky130_fd_pr__cap_mim_m3_1 w=20 l=20                         
 * Input pair with its cascodes
 * ----------------------------------------------------------------------------
 XMT    cs    vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=72 mult=72 $ 720 uA nominal
-XM1    d1    inp   cs    cs    sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 ad=46.4 as=46.4 pd=320 ps=320  $ 84 um2 for offset; a wider pair adds more input capacitance than gm
+XM1    d1    inp   cs    cs    sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 ad=46.4 as=46.4 pd=320 ps=320  $ 112 um2; 320 um (from 240) took the settling at ff, 85 C with slow passives from 0.253 % to 0.220 %
 XM2    d2    inn   cs    cs    sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 ad=46.4 as=46.4 pd=320 ps=320
 XM3    fn    vbpi  d1    d1    sky130_fd_pr__pfet_01v8_lvt w=300 l=1    ad=43.5 as=43.5 pd=300  ps=300  $ lifts the fold-node resistance; its gate holds the pair near 0.3 V Vsd
 XM4    fp    vbpi  d2    d2    sky130_fd_pr__pfet_01v8_lvt w=300 l=1    ad=43.5 as=43.5 pd=300  ps=300
