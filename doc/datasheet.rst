@@ -214,7 +214,7 @@ at most.
 
 ngspice has no periodic noise analysis, so the noise of this clocked circuit is an estimate. It is the
 root sum of squares of the lines below, from .noise of the amplify phase and of the ladder, plus the
-sampled kT/C of the capacitances in the netlist (noise bench, tt, schematic, 50 fF units).
+sampled kT/C of the capacitances in the netlist (noise bench, tt, schematic, 50 fF units, commit 93b0023).
 
 .. list-table::
    :header-rows: 1
@@ -224,11 +224,11 @@ sampled kT/C of the capacitances in the netlist (noise bench, tt, schematic, 50 
      - 27 C (uV rms)
      - 85 C (uV rms)
    * - MDAC sampled kT/C, summing-node capacitance weighed in the netlist
-     - 125.9
-     - 139.2
+     - 129.9
+     - 143.4
    * - amplify phase (OTA and switches), divided by 8
-     - 43.2
-     - 45.8
+     - 43.3
+     - 47.7
    * - fine sampler kT/C, divided by 8
      - 51.2
      - 56.0
@@ -236,12 +236,12 @@ sampled kT/C of the capacitances in the netlist (noise bench, tt, schematic, 50 
      - 5.8
      - 6.4
    * - total
-     - 142.8
-     - 157.0
+     - 146.3
+     - 161.3
 
-The StrongARM's own noise is not yet in the estimate. The amplify-phase line is computed at an operating
-point whose output common mode sits 172 to 215 mV above vcm, because the bench holds no DC level on the
-CMFB node. Both items stand in the pending list.
+The amplify-phase line is computed at the operating point at which the outputs' common mode sits at vcm
+(within 1.1 mV), as the CMFB holds it while converting. The StrongARM's own noise is not yet in the
+estimate, and stands in the pending list.
 
 9. Offset and matching
 ======================
@@ -259,17 +259,17 @@ schematic.
      - value
      - run
    * - OTA input offset, sigma of 30 samples
-     - 1.49 mV
-     - ota_offset bench, CI
+     - 1.34 mV
+     - ota_offset bench, commit 93b0023 (input pair of 320 um)
    * - OTA offset at the converter input, estimate (1.5 times)
-     - 2.2 mV (0.57 LSB) sigma
+     - 2.0 mV (0.52 LSB) sigma
      - from the line above
    * - converter offset in three seeds, from the sampled residue
      - 0.99, 1.38, 2.54 mV (0.25, 0.35, 0.65 LSB)
-     - mismatch ramp
+     - mismatch ramp, commit 0cee7f5 (input pair of 240 um, earlier bias)
    * - residue gain error in three seeds
      - -0.28, -0.13, -0.27 %
-     - mismatch ramp
+     - mismatch ramp, commit 0cee7f5
    * - fine comparator offset, sigma of 30 samples, at the comparator input
      - 3.22 mV (0.40 mV at the converter input)
      - comparator bench, CI

@@ -74,8 +74,13 @@ The following failures were met on the OTA and the capacitor array.
      - The OTA's DC gain fell to 59.8 dB. The input cascodes XM3 and XM4 (lvt, gate at ground) are in
        triode there: the loop bench's operating point gives them 0.157 V across against a Vdsat of
        0.268 V, with a threshold of 0.271 V and the fold node at 0.39 V, and gm/gds of only 1.5.
-     - Not made in this revision. The fold nodes must come down or the cascodes' threshold up, and the
-       case stands in the pending list (crossings).
+     - The room between the tail node and the fold node (0.41 V there) was less than the pair's and the
+       cascodes' Vdsat together (0.45 V), so no cascode gate alone could mend it. vcmi now comes from a
+       replica of the tail node (two stacked nlvt diodes, less a pfet at the pair's density), which holds
+       the tail node at 1.01 V at ff, 85 C and 1.29 V at ss_cold, and the cascodes' gate from the same
+       node less a pfet at four times their density, which holds the pair at 0.31 to 0.32 V at every
+       corner. The pair went from 240 to 320 um. Loop bench: 69.9 dB at that crossing (59.8 dB before),
+       74.3 dB at tt; mdac bench: 7.957 and 0.220 % there (commit 93b0023).
 
 1.2 Comparator and ladder
 -------------------------
@@ -227,8 +232,16 @@ The following failures were in the benches and the simulation set-up.
    * - The amplify-phase noise at 27 C was twice that at 85 C.
      - The noiseless 1 Tohm resistors that give the floating summing nodes a DC point turned junction
        leakage into volts, and the outputs railed at 27 C.
-     - The DC network is 1 Gohm to vcmi and 10 Gohm of feedback, a DC gain of 10; the residue now sits
-       at zero at both temperatures.
+     - The DC network is 1 Gohm to vcmi and 10 Gohm of feedback, a DC gain of 10. Its feedback resistors
+       were still crossed, which the next row mends.
+   * - The noise bench's amplify-phase operating point sat 0.13 to 0.55 V off vcm at the outputs, and
+       with the OTA's new bias its amplify line at 85 C read 147 uV against 44 uV at 27 C.
+     - Two faults of the bench. Its DC feedback resistors ran crossed (outp to sumn), a positive DC loop
+       that railed the outputs apart, and the CMFB node, which holds only charge, had no DC level.
+     - Each resistor runs from an output to the summing node of its own Cf, and a DC-only 1 GH choke
+       holds the CMFB node at the level, found by bisection, that puts the outputs' common mode at vcm
+       (as in the loop bench; stated in the deck). The outputs sit within 1.1 mV of vcm; amplify line 43.3
+       and 47.7 uV, total 146.3 and 161.3 uV at 27 and 85 C (noise bench, tt, commit 93b0023).
    * - The near-Nyquist sine read 2 LSB off at ss_cold (open).
      - Not settled. The errors follow the sign of the input's slope: +2 and -2 LSB at -30 and +30 mV on
        opposite slopes, and the same pattern within 1 LSB at tt. That fits about 1.3 ns between the phi1e
@@ -346,32 +359,37 @@ at which no timed run of this revision was made.
      - 842
      - 947
    * - mdac (body resistances off)
-     - 380
-     - 339
-     - 352
-     - 721
+     - 391
+     - 365
+     - 411
+     - 746
    * - mdac again under the planted fault
-     - about 380
-     - about 339
-     - about 352
-     - about 721
+     - about 391
+     - about 365
+     - about 411
+     - about 746
+   * - mdac at ff_cold with 1.62 V and 85 C (crossing rows)
+     - \-
+     - \-
+     - \-
+     - about 400
    * - loop (body resistances off)
-     - 161
-     - 166
-     - 150
-     - 448
+     - 241
+     - 233
+     - 240
+     - 636
    * - startup (body resistances off, stops after phase 16)
-     - n/r
-     - 319
-     - 317
-     - 359
+     - 353
+     - 394
+     - 424
+     - 367
    * - comparator, 30 samples (KLU, body resistances off)
      - 518
      - \-
      - \-
      - \-
    * - ota_offset, 30 samples (body resistances off)
-     - n/r (134 for 6 samples)
+     - 812
      - \-
      - \-
      - \-
@@ -395,8 +413,8 @@ at which no timed run of this revision was made.
      - 32
      - 33
      - 35
-   * - noise (27 C and 85 C)
-     - 70
+   * - noise (27 C and 85 C, CMFB level by bisection)
+     - 213
      - \-
      - \-
      - \-
@@ -427,9 +445,11 @@ CI) takes 1,013 to 1,425 s a corner and a mismatch ramp seed about 3,020 s as tw
 ============
 
 Each block's shortest bench ran once without mismatch at two crossings of the supply, temperature and
-passive ranges (`make crossings`, netlists of commit 0cee7f5, three simulations at a time beside other
-runs). The corner ff_hot_low is ff at 1.62 V and 85 C with resistors and capacitors high, and
-ss_cold_fastrc is ss at 1.62 V and -40 C with them low. The rows printed are listed below.
+passive ranges (`make crossings`). The corner ff_hot_low is ff at 1.62 V and 85 C with resistors and
+capacitors high, and ss_cold_fastrc is ss at 1.62 V and -40 C with them low. The comparator, taps, clocks
+and cosim benches ran on the netlists of commit 0cee7f5; the mdac, loop and startup benches ran again
+after the OTA's bias was mended, on those of commit 93b0023 (single `signoff sim` runs of
+`sweeps/sweeps.toml`, five at a time beside three ramps). The rows printed are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -439,20 +459,20 @@ ss_cold_fastrc is ss at 1.62 V and -40 C with them low. The rows printed are lis
      - ff_hot_low
      - ss_cold_fastrc
    * - mdac: mdac_gain
-     - 7.855, missed (7.92 to 8.08)
-     - 7.981
+     - 7.957 (7.855 before the fix)
+     - 7.980
    * - mdac: mdac_settling
-     - 0.930 %, missed (0.25 %)
-     - 0.007 %
+     - 0.220 % (0.930 % before the fix)
+     - 0.004 %
    * - mdac: residue_accuracy
-     - 0.123 fine LSB
-     - 0.031 fine LSB
-   * - loop: ota_phase_margin, cm_phase_margin
-     - 86.9 deg, 53.4 deg
-     - 87.8 deg, 50.5 deg
+     - 0.036 fine LSB
+     - 0.030 fine LSB
+   * - loop: ota_phase_margin, cm_phase_margin, DC gain
+     - 86.5 deg, 64.0 deg, 69.9 dB
+     - 87.8 deg, 50.9 deg, 74.7 dB
    * - startup: cmfb_startup
-     - 1.14 mV (settled at phase 8)
-     - 1.58 mV
+     - 0.66 mV (settled at phase 8)
+     - 0.96 mV
    * - comparator: offset without mismatch, decision time
      - -0.09 mV, 1.08 ns
      - 0.09 mV, 2.79 ns
@@ -469,21 +489,63 @@ ss_cold_fastrc is ss at 1.62 V and -40 C with them low. The rows printed are lis
      - 0 errors
      - 0 errors
 
-At ff_hot_low the residue amplifier loses about 13 dB of DC gain. The loop bench gives 59.8 dB there
-against 70.1 to 74.4 dB at the four corners, and in the mdac bench the summing nodes sit 0.3 mV apart
-under a held residue of -0.206 V, a gain of about 690. The node voltages of that bench show the input
-cascodes XM3 and XM4, lvt pfets with their gates at ground, with the source at 0.550 V and the drain (the
-fold node) at 0.393 V. A pfet with its gate at ground stays saturated only while its drain is below its
-threshold magnitude, which is lowest for ff devices at 85 C. The operating point of the loop bench at
-ff_hot_low (read out after the run above, from the same deck) confirms it: XM3 has 0.157 V across it
-against a Vdsat of 0.268 V, a threshold of 0.271 V and gm/gds of 1.5, while the input pair (0.250 V
-against 0.177 V) and the output cascode XM7 (0.410 V against 0.110 V) stay saturated. At tt XM3 has
-0.308 V against 0.200 V and a threshold of 0.471 V. A trial loop bench without XM3 and XM4 (pair drains on
-the fold nodes) gave 60.4 dB at tt and 57.2 dB at ff_hot_low, so the pair's cascodes must stay, with a gate
-bias that follows their threshold. The fix has to lower the
-fold nodes or raise the cascodes' threshold while keeping the pair's source-drain voltage at ss_cold, and
-it must come before the OTA is drawn. It is not made in this revision, and the case stands in the pending
-list (crossings).
+At ff_hot_low the residue amplifier had lost about 13 dB of DC gain: the loop bench gave 59.8 dB there
+against 70.1 to 74.4 dB at the four corners. The loop bench's operating point at ff_hot_low showed the
+input cascodes XM3 and XM4, lvt pfets with their gates at ground, with 0.157 V across them against a
+Vdsat of 0.268 V, a threshold of 0.271 V and gm/gds of only 1.5, while the input pair had 0.250 V against
+0.177 V. A pfet with its gate at ground stays saturated only while its drain is below its threshold
+magnitude, which is lowest for ff devices at 85 C. At tt XM3 had 0.308 V against 0.200 V, and at ss_hot
+0.250 V against 0.219 V. A trial without XM3 and XM4 gave 60.4 dB at tt, so the cascodes stay.
+
+The tail node sat at 0.80 V at ff_hot_low, because vcmi came from an nlvt diode (0.53 V there) and the lvt
+pair's |Vgs| is only 0.27 V there. That left 0.41 V to the fold node for the pair's and the cascodes'
+Vdsat, 0.45 V together, so the cascodes' gate alone could not mend it. The bias now makes vcmi from a
+replica of the tail node, two stacked nlvt diodes less a pfet at the pair's density, and the cascodes'
+gate from the same node less a pfet at four times their density. The table below gives the loop bench's
+operating point with the fix (commit 93b0023, the bench's amplify-phase point read out after its run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot_low
+   * - tail node (V)
+     - 1.155
+     - 1.286
+     - 1.138
+     - 1.014
+   * - tail Vsd against Vdsat (V)
+     - 0.645 / 0.282
+     - 0.334 / 0.250
+     - 0.482 / 0.307
+     - 0.606 / 0.301
+   * - pair Vsd against Vdsat (V)
+     - 0.319 / 0.122
+     - 0.315 / 0.088
+     - 0.323 / 0.136
+     - 0.310 / 0.150
+   * - cascode Vsd against Vdsat (V)
+     - 0.471 / 0.196
+     - 0.659 / 0.149
+     - 0.392 / 0.212
+     - 0.311 / 0.237
+   * - DC gain (dB)
+     - 74.3
+     - 74.7
+     - 73.5
+     - 69.9
+
+With the bias mended the settling error at ff_hot_low was 0.253 % against 0.25 %: the loop's unity-gain
+frequency is lowest there (11.1 MHz against 14.9 at tt), with devices hot and capacitors high, and the
+residue still moved by 0.24 mV in the 8 ns after the read. The pair went from 240 to 320 um, which gave
+0.220 %. The mdac bench at ff, 1.62 V and 85 C now stands in the sign-off as the project rows
+crossing_mdac_settling and crossing_mdac_gain, at ff_cold with that supply and temperature (the kit's
+passives of that corner; the slow passives of the crossing stay in `make crossings`). A single run of
+commit c0ff319 gave 0.103 % and 7.959 there, in about 400 CPU s.
 
 4. Mismatch ramp
 ================
