@@ -163,13 +163,15 @@ the README.
    * - RV-04
      - The ramp ran at the default reltol, which had let floating sampler plates drift in the overlap bench.
      - serious
-     - Default reltol and chgtol kept, after short decks of the points beside coarse thresholds 1, 8 and 15
-       gave the codes of reltol 1e-4.
-     - ramp points bench on the six points beside coarse thresholds 1, 8 and 15 at every corner: same
-       codes, latch counts and residues as reltol 1e-4; plates within 0.12 mV at tt and ss_hot and 0.049 mV
-       at ff_cold, but fine plates up to 2.9 mV apart at ss_cold (no decision moved); the whole ramp at tt
-       at reltol 1e-4 read 0 LSB where the default read 1 LSB (three fine decisions), so the default is not
-       shown safe on the whole ramp; open and listed (ramp_tolerance)
+     - The ramp runs at reltol 3e-4, the loosest setting tried that read every code of reltol 1e-4; the
+       default reltol read three fine decisions wrong on the whole ramp at tt, and chgtol = 1e-16 cost
+       1.9 times the CPU against 1.5.
+     - whole ramp at tt at reltol 1e-4 and 3e-4 (commits 0cee7f5 and 8d33bbb): every code right; whole
+       ramps at 3e-4 at ss_cold, ss_hot and ff_cold (commit 36d0054): 0, 0 and 1 LSB, the last at the end
+       codes as at the default reltol; ramp points bench at 3e-4 and 1e-4 on the six points of each of those
+       ramps nearest a fine threshold: the same codes, d1 and d2 at all three corners, with the plates
+       nearest their threshold (0.02 to 4.8 mV) within 0.07 mV of each other; the CI run at 3e-4 at every
+       corner
    * - RV-05
      - The ramp could not see an error below 0.5 LSB.
      - serious
