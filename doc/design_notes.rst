@@ -174,11 +174,38 @@ The following failures were met on the comparator, the ladder and the flashes.
        read every code right, with d2 = 12, 12 and 19 at those points and residues within 11 uV of the
        default run. Short decks of code 84 alone and of code 80 then 84 also read it right at the default
        reltol, with comparator 12's plates at -4.26 mV before its strobe, where the whole ramp had 2.6 mV.
-     - Open. The ramp keeps the default reltol for its CPU, so its figure at tt is pessimistic by one LSB.
-       The whole ramp at tt at reltol 3e-4 (commit 8d33bbb, 8 start-up conversions) also read every code
-       right, with d2 = 12 at codes 36, 84, 180 and 196, for 3,808 CPU s against 2,518 at the default
-       (1.51 times). That setting is the candidate, still to be shown at the other corners
-       (ramp_tolerance in the pending list). Seed 3 of the mismatch ramp may be the same case.
+     - The ramp runs at reltol 3e-4. The whole ramp at tt at 3e-4 (commit 8d33bbb, 8 start-up
+       conversions) also read every code right, with d2 = 12 at codes 36, 84, 180 and 196, for 3,808 CPU s
+       against 2,518 at the default (1.51 times). Whole ramps at 3e-4 at the other corners (commit 36d0054,
+       beside five to seven other simulations) read 0 LSB at ss_cold and ss_hot and 1 LSB at ff_cold, at the
+       end codes 1, 4, 251 and 254 as at the default reltol, in 4,483, 4,043 and 4,952 CPU s. The ramp
+       points bench then ran the six points of each of those ramps nearest a fine threshold at 3e-4 and at
+       1e-4. At all three corners the codes, d1 and d2 were equal, codes 4 and 251 included at ff_cold,
+       and the plates nearest their thresholds agreed within 0.07 mV (below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 54
+
+   * - corner
+     - points (CPU s at 3e-4 / 1e-4)
+     - plate nearest its threshold, mV at 3e-4 / 1e-4
+   * - ss_cold
+     - 1, 4, 20, 235, 251, 254 (795 / 1,088)
+     - -0.711 / -0.746, +0.598 / +0.672, -0.169 / -0.203, +0.231 / +0.206, -0.666 / -0.625,
+       +0.749 / +0.754
+   * - ss_hot
+     - 4, 11, 15, 240, 244, 251 (805 / 1,080)
+     - -2.401 / -2.447, -4.199 / -4.198, +4.678 / +4.671, -4.762 / -4.763, +4.220 / +4.207,
+       +2.454 / +2.453
+   * - ff_cold
+     - 4, 15, 16, 239, 240, 251 (939 / 1,213)
+     - -0.018 / -0.036, -1.431 / -1.446, +0.259 / +0.258, -0.261 / -0.261, +1.432 / +1.444,
+       +0.049 / +0.037
+
+At ff_cold the plates of codes 4 and 251 stood 0.02 and 0.05 mV from their thresholds at both settings,
+so those one-LSB end codes are the converter's (reference sag and the fine taps' error), not the solver's.
+Seed 3 of the mismatch ramp, which ran at the default reltol, may be the solver's case.
 
 1.3 Clock generator and logic
 -----------------------------
@@ -498,7 +525,7 @@ magnitude, which is lowest for ff devices at 85 C. At tt XM3 had 0.308 V against
 0.250 V against 0.219 V. A trial without XM3 and XM4 gave 60.4 dB at tt, so the cascodes stay.
 
 The tail node sat at 0.80 V at ff_hot_low, because vcmi came from an nlvt diode (0.53 V there) and the lvt
-pair's |Vgs| is only 0.27 V there. That left 0.41 V to the fold node for the pair's and the cascodes'
+pair's gate-source voltage is only 0.27 V there. That left 0.41 V to the fold node for the pair's and the cascodes'
 Vdsat, 0.45 V together, so the cascodes' gate alone could not mend it. The bias now makes vcmi from a
 replica of the tail node, two stacked nlvt diodes less a pfet at the pair's density, and the cascodes'
 gate from the same node less a pfet at four times their density. The table below gives the loop bench's
