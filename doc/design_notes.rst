@@ -78,7 +78,7 @@ The following failures were met on the OTA and the capacitor array.
        cascodes' Vdsat together (0.45 V), so no cascode gate alone could mend it. vcmi now comes from a
        replica of the tail node (two stacked nlvt diodes, less a pfet at the pair's density), which holds
        the tail node at 1.01 V at ff, 85 C and 1.29 V at ss_cold, and the cascodes' gate from the same
-       node less a pfet at four times their density, which holds the pair at 0.31 to 0.32 V at every
+       node less a pfet at about nine times their density, which holds the pair at 0.31 to 0.32 V at every
        corner. The pair went from 240 to 320 um. Loop bench: 69.9 dB at that crossing (59.8 dB before),
        74.3 dB at tt; mdac bench: 7.957 and 0.220 % there (commit 93b0023).
 
@@ -528,7 +528,7 @@ The tail node sat at 0.80 V at ff_hot_low, because vcmi came from an nlvt diode 
 pair's gate-source voltage is only 0.27 V there. That left 0.41 V to the fold node for the pair's and the cascodes'
 Vdsat, 0.45 V together, so the cascodes' gate alone could not mend it. The bias now makes vcmi from a
 replica of the tail node, two stacked nlvt diodes less a pfet at the pair's density, and the cascodes'
-gate from the same node less a pfet at four times their density. The table below gives the loop bench's
+gate from the same node less a pfet at about nine times their density. The table below gives the loop bench's
 operating point with the fix (commit 93b0023, the bench's amplify-phase point read out after its run).
 
 .. list-table::

@@ -37,7 +37,7 @@ XMRN   rn1   vbn   vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=3    ad=0.87 
 * less the |Vgs| of a pfet at the pair's current density, so the real tail
 * node settles at va at every corner: 1.01 V at ff, 85 C (enough for the pair
 * and its cascode) and 1.29 V at ss, -40 C (0.33 V left for the tail at
-* 1.62 V). vbpi is va less the |Vgs| of a pfet at about four times the
+* 1.62 V). vbpi is va less the |Vgs| of a pfet at about nine times the
 * cascodes' density, so the pair cascodes' sources sit 0.31 to 0.32 V below
 * the tail node, whatever their threshold. With their gates at ground they
 * went into triode at ff, 85 C (threshold 0.27 V against a fold node at 0.39 V).
@@ -47,7 +47,7 @@ XMVA   va    va    vn1   vssa  sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9  
 XMVB   vn1   vn1   vssa  vssa  sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
 XMVR   vcmi  vcmi  va    va    sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 ad=1.36 as=1.36 pd=9.48 ps=9.48 $ 5 uA at the pair's 1.08 uA/um
 XMVS   vcmi  ibias vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=6    ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the unit's current; sets only a density
-XMG    vbpi  vbpi  va    va    sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1    ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about 4 times the cascodes' density, so its |Vgs| is 0.3 V above theirs
+XMG    vbpi  vbpi  va    va    sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1    ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 5 uA on 0.5/1 is about 9 times the cascodes' density, so its |Vgs| is 0.3 V above theirs
 XMGS   vbpi  ibias vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=6    ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCV    vcmi  vssa  sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                              $ 0.8 pF absorbs the top-plate charge at the start of phi1
 
