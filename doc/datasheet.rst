@@ -155,7 +155,7 @@ spread over the full scale. The transfer plot below comes from the first cut's r
 
 The results of every row, with the run that made each, are listed in the table of the README. The
 residue path and the reference are characterized by the figures below, from the ramp bench in the whole
-CI run of commit 5d12b44 on the schematic.
+CI run of commit 737cb81 on the schematic, at reltol 3e-4.
 
 .. list-table::
    :header-rows: 1
@@ -168,26 +168,26 @@ CI run of commit 5d12b44 on the schematic.
      - ff_cold
    * - points corrected by the range overlap, of 64
      - 10
-     - 13
-     - 0
+     - 14
+     - 1
      - 10
    * - residue offset, referred to the input (LSB)
-     - 0.0002
+     - 0.0000
      - -0.0001
-     - -0.0002
+     - 0.0000
      - 0.0000
    * - residue gain error (%)
-     - -0.17
+     - -0.14
      - 0.29
-     - -0.32
-     - -0.18
+     - -0.19
+     - -0.13
    * - worst residue error, referred to the input (LSB)
+     - 0.013
+     - 0.031
      - 0.016
-     - 0.032
-     - 0.030
-     - 0.029
+     - 0.020
    * - reference current from vrefp (uA)
-     - 80.9
+     - 80.8
      - 73.1
      - 70.4
      - 95.1
@@ -197,16 +197,16 @@ CI run of commit 5d12b44 on the schematic.
      - 7.08
      - 5.24
    * - power while converting, bench reference excluded (mW)
-     - 1.671
-     - 1.385
-     - 1.463
-     - 1.870
+     - 1.681
+     - 1.401
+     - 1.469
+     - 1.881
 
-The power row of the specification is stated at tt. The OTA with its bias and CMFB draws 1.525 mW there
-(operating point of the OTA alone). The reference current flows through the bench reference's source
+The power row of the specification is stated at tt. The OTA with its bias and CMFB drew 1.525 mW there
+(operating point of the OTA alone, before the bias of commit 7eee2f1, which draws 10 uA more from vdda). The reference current flows through the bench reference's source
 resistance (10 ohm a pin in the benches), which lowers Vr at the pins. At ff_cold the ladder's low
 resistance corner draws 95 uA, and the end codes 1, 4, 251 and 254 read one LSB outward while their
-residues are within 0.02 LSB. The application should drive the reference pins from a source of a few ohms
+residues are within 0.02 LSB; a run of those points at reltol 1e-4 read the same codes (design notes, section 1.2). The application should drive the reference pins from a source of a few ohms
 at most.
 
 8. Noise
@@ -214,7 +214,7 @@ at most.
 
 ngspice has no periodic noise analysis, so the noise of this clocked circuit is an estimate. It is the
 root sum of squares of the lines below, from .noise of the amplify phase and of the ladder, plus the
-sampled kT/C of the capacitances in the netlist (noise bench, tt, schematic, 50 fF units, commit 93b0023).
+sampled kT/C of the capacitances in the netlist (noise bench, tt, schematic, 50 fF units, CI run of commit 737cb81).
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +260,7 @@ schematic.
      - run
    * - OTA input offset, sigma of 30 samples
      - 1.34 mV
-     - ota_offset bench, commit 93b0023 (input pair of 320 um)
+     - ota_offset bench, CI run of commit 737cb81 (input pair of 320 um)
    * - OTA offset at the converter input, estimate (1.5 times)
      - 2.0 mV (0.52 LSB) sigma
      - from the line above
@@ -272,13 +272,13 @@ schematic.
      - mismatch ramp, commit 0cee7f5
    * - fine comparator offset, sigma of 30 samples, at the comparator input
      - 3.22 mV (0.40 mV at the converter input)
-     - comparator bench, CI
+     - comparator bench, CI run of commit 737cb81
    * - outermost fine comparators (j = 1 and 31), sigma
      - 3.45 and 3.18 mV
-     - comparator bench, CI
+     - comparator bench, CI run of commit 737cb81
    * - coarse comparator offset, same cell at the converter input
      - about 3.2 mV sigma, within the 31 mV overlap
-     - comparator bench, CI
+     - comparator bench, CI run of commit 737cb81
 
 The mismatch ramp converted within 1 LSB in two of its three seeds, and the overlap corrected 10 to 12
 points a seed. The third seed read one point 2 LSB off. At code centres an offset above 0.5 LSB moves

@@ -358,11 +358,13 @@ The following failures were in the benches and the simulation set-up.
 2. Run times
 ============
 
-The CPU time of every bench of this revision is listed below, in seconds on one thread. The ramp and
-overlap figures are the cpu_s that these command benches printed in the whole CI run of commit 5d12b44 on a
-fresh clone (eight cores, eight to ten simulations at once). The deck figures are the user time of
-`signoff sim signoff/adc.toml BENCH --corner CORNER -j 1`, parse included, taken on the same benches while
-four to nine other simulations ran, so all figures carry some contention. Mismatch benches give the total
+The CPU time of every bench of this revision is listed below, in seconds on one thread. The ramp,
+overlap and noise figures are the cpu_s that these command benches printed in the whole CI run of commit
+737cb81 on a fresh clone (eight cores, eight simulations at once). The mdac, loop, startup and ota_offset
+figures are the user time of `signoff sim sweeps/sweeps.toml BENCH --corner CORNER -j 1`, parse included,
+on the netlists of commit 93b0023 while seven to nine other simulations ran; the comparator, taps,
+tracking, clocks and cosim figures are those of the revision before, whose netlists those benches share.
+All figures carry some contention. Mismatch benches give the total
 of their 30 samples and run at tt only. A dash marks a corner at which the bench does not run, and n/r one
 at which no timed run of this revision was made.
 
@@ -375,16 +377,16 @@ at which no timed run of this revision was made.
      - ss_cold
      - ss_hot
      - ff_cold
-   * - ramp (8 start-up conversions, one power-up, body resistances off)
-     - 2518
-     - 2634
-     - 2421
-     - 3544
+   * - ramp (reltol 3e-4, 8 start-up conversions, one power-up, body resistances off)
+     - 4229
+     - 4345
+     - 4026
+     - 4840
    * - overlap (reltol 1e-4, kit body resistances, 8 start-up conversions)
-     - 831
-     - 758
-     - 842
-     - 947
+     - 810
+     - 720
+     - 792
+     - 889
    * - mdac (body resistances off)
      - 391
      - 365
@@ -441,17 +443,19 @@ at which no timed run of this revision was made.
      - 33
      - 35
    * - noise (27 C and 85 C, CMFB level by bisection)
-     - 213
+     - 133
      - \-
      - \-
      - \-
 
-By these figures the whole sign-off holds about 387 CPU minutes against the plan's 240. The four ramps
-take 185 minutes against 120 (30 a corner), and everything else about 202 against 120: the overlap bench
-56, the mdac bench with the fault's reruns 60, the startup and loop benches 38, tracking 16, the mismatch
-benches 20 and the rest 12. The startup figure at tt and the ota_offset figure are estimates from the
-other corners and from six samples. On the eight cores of this machine the whole CI run took 74 minutes
-(4,445 s), with one further simulation running beside it, so on two cores it cannot land within 120.
+By these figures the whole sign-off holds about 515 CPU minutes against the plan's 240. The four ramps
+take 291 minutes against 120 (30 a corner), and everything else about 224 against 120: the overlap bench
+54, the mdac bench with the fault's reruns and the crossing rows 71, the startup and loop benches 48,
+tracking 16, the mismatch benches 22 and the rest 13. The whole CI run took 94.8 minutes (5,686 s) on the
+eight cores of this machine with nothing else running, the ff_cold ramp alone 81 of them, so on two cores
+it cannot land within 120. Against the revision before (387 minutes, 74 minutes of CI), the ramp's reltol
+of 3e-4 adds about 105 minutes (1.65 to 1.68 times the default at tt, ss_cold and ss_hot and 1.37 at
+ff_cold, in this run), the price of ramp figures that the solver does not move (section 1.2).
 
 The levers taken in this revision were, each shown on one corner to give the same figures: the body
 resistances off in every deck but tracking (mdac 564 to 380 s at tt, loop 674 to 448 s at ff_cold), KLU
@@ -463,10 +467,10 @@ device evaluation is about 80 % of the analysis. Gear integration was slower, a 
 plates by up to 2.7 mV, and device bypass moved the residue's gain. The comparators' device count is the
 lever left. ramp_run_time stays in the pending list after its third attempt.
 
-The whole ramp at tt at reltol 1e-4, which reads every code right where the default reltol reads three
-fine decisions wrong (section 1.2), took 5,794 CPU s with 12 start-up conversions, 2.2 times the default.
-At reltol 3e-4 with 8 start-up conversions it also read every code right, in 3,808 CPU s (1.51 times). The sine bench (outside
-CI) takes 1,013 to 1,425 s a corner and a mismatch ramp seed about 3,020 s as two halves.
+The whole ramp at tt at reltol 1e-4 took 5,794 CPU s with 12 start-up conversions (commit 0cee7f5), 2.2
+times the default. The ramp points bench took 795 to 939 s a corner at reltol 3e-4 and 1,080 to 1,213 s
+at 1e-4 for six points. The sine bench (outside CI, default reltol, commit 0cee7f5) took 1,013 to 1,425 s
+a corner, and a mismatch ramp seed about 3,020 s as two halves.
 
 3. Crossings
 ============

@@ -124,8 +124,9 @@ The first cut was reviewed against its own runs, and the plan's sections 4 and 5
 revision itself was read by one reviewer by arithmetic (DR-13 to DR-16). Each case below names the run that
 covers it. Runs are single benches at one corner (`signoff sim`) on the schematic, with the netlists of this
 revision unless a case says otherwise. "The CI run" is the whole CI run of commit 8e7c96f on a fresh
-clone. The run of commit 5d12b44, after the cost work of DR-14, repeated its verdicts with the figures of
-the README.
+clone. The run of commit 5d12b44, after the cost work of DR-14, repeated its verdicts. The run of
+commit 737cb81, with the ramp at reltol 3e-4 and the OTA's bias mended for the crossings, gave the figures
+of the README: the ramp read 0 LSB at tt, ss_cold and ss_hot and 1 LSB at ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -170,8 +171,8 @@ the README.
        ramps at 3e-4 at ss_cold, ss_hot and ff_cold (commit 36d0054): 0, 0 and 1 LSB, the last at the end
        codes as at the default reltol; ramp points bench at 3e-4 and 1e-4 on the six points of each of those
        ramps nearest a fine threshold: the same codes, d1 and d2 at all three corners, with the plates
-       nearest their threshold (0.02 to 4.8 mV) within 0.07 mV of each other; the CI run at 3e-4 at every
-       corner
+       nearest their threshold (0.02 to 4.8 mV) within 0.07 mV of each other; CI run of commit 737cb81 at
+       3e-4: 0 LSB at tt, ss_cold and ss_hot, 1 LSB at the ff_cold end codes; closed
    * - RV-05
      - The ramp could not see an error below 0.5 LSB.
      - serious

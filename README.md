@@ -26,23 +26,23 @@ PDK, and the correction logic is SystemVerilog that runs inside ngspice through 
 The table gives the worst figure of each row over the four corners (tt; ss_cold and ss_hot at 1.62 V,
 -40 C and 85 C; ff_cold at 1.98 V, -40 C) with its margin to the limit. Every figure comes from the
 schematic (SPICE netlists with junction areas and estimated wire loads), since no block is drawn yet, and
-was printed by the whole CI run of `make test` on a fresh clone of commit 5d12b44 (run `ci`, with the
+was printed by the whole CI run of `make test` on a fresh clone of commit 737cb81 (run `ci`, with the
 corner of the worst figure), unless the run column names another. Only `SIGNOFF PASS` is signed off; that
 run ended in `SIGNOFF OPEN`.
 
 | row | limit | worst figure | margin | status | run |
 |---|---|---|---|---|---|
-| ramp_typical: 64-point ramp, worst code error | at most 1 LSB | 1 LSB | 0 | met | ci, tt (codes 36, 180, 196 one off; 0 LSB at reltol 1e-4, see below) |
-| ramp: the same at every corner | at most 1 LSB | 1 LSB | 0 | met (0 LSB at ss_cold and ss_hot) | ci, tt and ff_cold (end codes 1, 4, 251, 254) |
-| power while converting, bench reference excluded | at most 2 mW | 1.671 mW | 0.329 mW | met | ci, tt |
+| ramp_typical: 64-point ramp, worst code error | at most 1 LSB | 0 LSB | 1 LSB | met | ci, tt |
+| ramp: the same at every corner | at most 1 LSB | 1 LSB | 0 | met (0 LSB at tt, ss_cold and ss_hot) | ci, ff_cold (end codes 1, 4, 251, 254, the same at reltol 1e-4) |
+| power while converting, bench reference excluded | at most 2 mW | 1.681 mW | 0.319 mW | met | ci, tt |
 | model_agreement | at most 1 LSB | not built | | pending | the real-number model does not exist yet |
-| mdac_gain: closed-loop residue gain | 7.92 to 8.08 | 7.965 | 0.045 | met | ci, ss_hot |
-| mdac_settling: error 90 ns into the amplify phase | at most 0.25 % | 0.086 % | 0.164 % | met | ci, ss_hot |
-| ota_phase_margin: differential loop | at least 60 deg | 84.7 deg | 24.7 deg | met | ci, ff_cold |
-| cm_phase_margin: common-mode loop, lower of both phases | at least 45 deg | 49.4 deg | 4.4 deg | met | ci, ss_cold (phi1) |
-| cmfb_startup: CM error at the 16th amplify phase | at most 20 mV | 1.44 mV | 18.6 mV | met | ci, ff_cold |
+| mdac_gain: closed-loop residue gain | 7.92 to 8.08 | 7.975 | 0.055 | met | ci, ss_hot |
+| mdac_settling: error 90 ns into the amplify phase | at most 0.25 % | 0.063 % | 0.187 % | met | ci, ss_hot |
+| ota_phase_margin: differential loop | at least 60 deg | 84.9 deg | 24.9 deg | met | ci, ff_cold |
+| cm_phase_margin: common-mode loop, lower of both phases | at least 45 deg | 49.8 deg | 4.8 deg | met | ci, ss_cold |
+| cmfb_startup: CM error at the 16th amplify phase | at most 20 mV | 1.37 mV | 18.6 mV | met | ci, ff_cold |
 | fine_offset_sigma: 30 mismatch samples | at most 5 mV | 3.22 mV | 1.78 mV | met | ci, tt |
-| noise: input-referred estimate | at most 300 uV rms | 157.0 uV rms | 143 uV | met | ci, tt at 85 C |
+| noise: input-referred estimate | at most 300 uV rms | 161.3 uV rms | 139 uV | met | ci, tt at 85 C |
 | sndr, sfdr (stretch): model | 46 dB, 60 dB | not built | | pending | the real-number model does not exist yet |
 | logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | 0, 0, 0, 0 ns, 0 ns | not built | | pending | the model bench and the flow script do not exist yet |
 
@@ -51,31 +51,31 @@ are listed below in the same way.
 
 | row | limit | worst figure | margin | status | run |
 |---|---|---|---|---|---|
-| residue_accuracy: residue error in fine steps | at most 0.5 | 0.030 | 0.470 | met | ci, ss_hot |
+| residue_accuracy: residue error in fine steps | at most 0.5 | 0.025 | 0.475 | met | ci, ss_cold |
 | overlap_absorbed: coarse decision one segment off | at most 1 LSB | 0 LSB | 1 LSB | met | ci, every corner |
-| ota_phase_margin_design | at least 70 deg at the slow corners | 87.0 deg | 17.0 deg | met | ci, ss_hot |
-| ota_offset_sigma: OTA input, 30 samples | at most 2 mV | 1.49 mV | 0.51 mV | met | ci, tt |
+| crossing_mdac_settling, crossing_mdac_gain: ff, 1.62 V, 85 C | at most 0.25 %; 7.92 to 8.08 | 0.103 %; 7.959 | 0.147 %; 0.039 | met | ci, ff_cold at 1.62 V and 85 C |
+| ota_phase_margin_design | at least 70 deg at the slow corners | 87.2 deg | 17.2 deg | met | ci, ss_hot |
+| ota_offset_sigma: OTA input, 30 samples | at most 2 mV | 1.34 mV | 0.66 mV | met | ci, tt |
 | comparator offset sigma at j = 1 and j = 31 | at most 5 mV | 3.45 mV (j = 1) | 1.55 mV | met | ci, tt |
 | coarse_tap_error at the coarse strobe | at most 3 mV | 2.26 mV | 0.74 mV | met | ci, ss_cold |
 | fine_tap_error at the fine strobe | at most 1 mV | 2.30 mV | -1.30 mV | unmet, attempt 2 of 3 | ci, ss_hot |
 | coarse and fine decisions with the real ladder | 0 wrong | 0 | 0 | met | ci, every corner |
-| aperture_skew: MDAC against coarse sampler | at most 1 mV | 5.36 mV | -4.36 mV | unmet, attempt 1 of 3 | ci, ss_cold |
+| aperture_skew: MDAC against coarse sampler | at most 1 mV | 5.26 mV | -4.26 mV | unmet, attempt 1 of 3 | ci, ss_cold |
 | tracking_hd3: MDAC held samples | at most -60 dBc | -58.2 dBc | -1.8 dB | unmet, attempt 1 of 3 | ci, ss_cold |
 | clock rules: phi1e lead, non-overlap, clkc, clkf, tracking | 0.3, 0.5, 2.5, 5, 95 ns | 0.39, 0.73, 2.77, 24.2, 98.3 ns | 0.09 ns least | met | ci, ff_cold (ss_cold for tracking) |
 | logic_in_ngspice: RTL in d_cosim, code errors | 0 | 0 | 0 | met | ci, every corner |
-| near-Nyquist sine, 16 samples | at most 1 LSB | 1 LSB | 0 | met at every corner | make sine on commit 0cee7f5 |
-| mismatch ramp, three fixed seeds at tt | at most 1 LSB | 2 LSB (seed 3) | -1 LSB | unmet, listed | make mismatch-ramp on commit 0cee7f5 |
-| crossings: each block's shortest bench | the rows of each bench | mdac_gain 7.855, settling 0.93 % | -0.065, -0.68 % | unmet at ff, 1.62 V, 85 C, listed | make crossings on commit 0cee7f5 |
-| simulation cost of the whole sign-off | at most 240 CPU minutes, ramp 30 a corner | about 387, ramp 59 at ff_cold | -147 | unmet after three attempts, listed | ci and single runs, design notes section 2 |
+| near-Nyquist sine, 16 samples | at most 1 LSB | 1 LSB | 0 | met at every corner | make sine on commit 0cee7f5, default reltol |
+| mismatch ramp, three fixed seeds at tt | at most 1 LSB | 2 LSB (seed 3) | -1 LSB | unmet, listed | make mismatch-ramp on commit 0cee7f5, default reltol |
+| crossings: each block's shortest bench | the rows of each bench | mdac settling 0.220 % at ff, 1.62 V, 85 C, slow passives | 0.030 % | met at both crossings | make crossings; mdac, loop and startup on commit 93b0023 |
+| simulation cost of the whole sign-off | at most 240 CPU minutes, ramp 30 a corner | about 515, ramp 81 at ff_cold | -275 | unmet after three attempts, listed | ci and single runs, design notes section 2 |
 
 The ramp also prints the residue path's analog error referred to the input. Over the four corners of the
-CI run the residue offset is within 0.0002 LSB, its gain error within -0.32 to +0.29 %, and its worst
-point 0.032 LSB. The overlap corrected 10, 13, 0 and 10 of the 64 points at tt, ss_cold, ss_hot and
-ff_cold. The ramp runs at ngspice's default reltol for its CPU. The same ramp at tt at reltol 1e-4 (commit
-0cee7f5, outside CI) read every code right, and so did it at reltol 3e-4 (commit 8d33bbb) for 1.5 times the CPU. The
-one-LSB codes at tt are therefore the solver's, and the default setting is not shown safe on the whole
-ramp (ramp_tolerance). Every item that failed stands in
-`signoff/pending`, with its reason.
+CI run the residue offset is within 0.0001 LSB, its gain error within -0.19 to +0.29 %, and its worst
+point 0.031 LSB. The overlap corrected 10, 14, 1 and 10 of the 64 points at tt, ss_cold, ss_hot and
+ff_cold. The ramp runs at reltol 3e-4: at ngspice's default reltol the whole ramp at tt read three fine
+decisions wrong, which reltol 3e-4 and 1e-4 read right, and at the other corners reltol 3e-4 gave the
+codes of 1e-4 on the six points nearest a fine threshold, with the plates within 0.07 mV (design notes,
+section 1.2). Every item that failed stands in `signoff/pending`, with its reason.
 
 ## Set-up and use
 
