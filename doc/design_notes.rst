@@ -267,7 +267,8 @@ The following failures were in the benches and the simulation set-up.
        that railed the outputs apart, and the CMFB node, which holds only charge, had no DC level.
      - Each resistor runs from an output to the summing node of its own Cf, and a DC-only 1 GH choke
        holds the CMFB node at the level, found by bisection, that puts the outputs' common mode at vcm
-       (as in the loop bench; stated in the deck). The outputs sit within 1.1 mV of vcm; amplify line 43.3
+       (as in the loop bench; stated in the deck), and the bench fails if the outputs end more than 5 mV
+       from vcm. The outputs sit within 1.1 mV of vcm; amplify line 43.3
        and 47.7 uV, total 146.3 and 161.3 uV at 27 and 85 C (noise bench, tt, commit 93b0023).
    * - The near-Nyquist sine read 2 LSB off at ss_cold (open).
      - Not settled. The errors follow the sign of the input's slope: +2 and -2 LSB at -30 and +30 mV on

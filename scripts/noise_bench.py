@@ -21,6 +21,7 @@ BOLTZMANN = 1.380649e-23
 GAIN      = 8                 # nominal residue gain, referring residue noise to the input
 INJECTED  = 10e-15            # charge pushed into each summing node to weigh its capacitance (C)
 BAND      = ("100k", "20g")   # .noise integration; the array is reset every 200 ns
+CM_HELD   = 5e-3              # outputs' common mode off vcm beyond which the bisection did not hold it (V)
 
 
 def subcircuit(netlist, name):
@@ -75,6 +76,14 @@ vinp vinp 0 {0.8 + vin / 2}{input_ac}
 vinn vinn 0 {0.8 - vin / 2}
 {thermometer}
 """
+
+
+def held_common_mode(common_mv):
+    """The outputs' common mode of the noise operating point, which the CMFB bisection must put at vcm."""
+    if not abs(common_mv) <= CM_HELD * 1e3:
+        raise MeasurementError(f"the noise operating point has its outputs' common mode {common_mv:+.1f} mV "
+                               f"from vcm; the CMFB bisection did not hold it within {CM_HELD * 1e3:g} mV")
+    return common_mv
 
 
 def deck(env):
@@ -176,7 +185,7 @@ def main():
         raise MeasurementError("the deck printed no MIM parameters")
     area_ff, grow_um = float(values["kit_ca"]), float(values["kit_dw"])
     amplify_out = bench.printed(log, "amplify_out_uv")
-    common_dc = bench.printed(log, "output_cm_dc_mv")
+    common_dc = held_common_mode(bench.printed(log, "output_cm_dc_mv"))
     ladder_out = bench.printed(log, "ladder_out_uv")
 
     weigh, cpu_weigh = bench.run_ngspice(env, weigh_deck(env), "weigh")

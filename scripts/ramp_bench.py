@@ -37,9 +37,10 @@ FINE_STEP   = 0.03125     # fine threshold spacing on the residue (V)
 STEP        = 2e-9        # transient step, which also bounds the time step
 
 # reltol 3e-4. At ngspice's default reltol the whole ramp at tt read three fine decisions wrong that
-# reltol 3e-4 (1.5 times the CPU) and 1e-4 (2.2 times) read right: the floating sampler plates of the
-# fine comparators drift in the solver. chgtol = 1e-16 held the plates within 0.013 mV at tt and moved
-# no decision, for 1.9 times the CPU. The design notes (section 1.2) hold the runs at every corner.
+# reltol 3e-4 (1.4 to 1.7 times the CPU in CI) and 1e-4 (2.2 times) read right: the floating
+# sampler plates of the fine comparators drift in the solver. chgtol = 1e-16 held the plates within
+# 0.013 mV at tt and moved no decision, for 1.9 times the CPU. The design notes (section 1.2) hold
+# the runs at every corner.
 OPTIONS = "klu reltol=3e-4"
 
 THERMOMETER = [f"t{i}" for i in range(15)]

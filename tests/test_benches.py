@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import noise_bench  # noqa: E402
 import overlap_bench  # noqa: E402
 from twostep import bench  # noqa: E402
 from twostep.codes import MeasurementError  # noqa: E402
@@ -77,3 +78,17 @@ def test_ramp_bench_refuses_bad_arguments(words, message):
                             capture_output=True, text=True)
     assert result.returncode == 2
     assert message in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Noise bench
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("common_mv", [-1.0, 1.1, 4.9, -4.9])
+def test_noise_operating_point_held_at_vcm_passes(common_mv):
+    assert noise_bench.held_common_mode(common_mv) == common_mv
+
+
+@pytest.mark.parametrize("common_mv", [130.0, -551.1, 5.1, float("nan")])
+def test_noise_operating_point_off_vcm_fails(common_mv):
+    with pytest.raises(MeasurementError, match="did not hold it"):
+        noise_bench.held_common_mode(common_mv)

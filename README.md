@@ -66,7 +66,7 @@ are listed below in the same way.
 | logic_in_ngspice: RTL in d_cosim, code errors | 0 | 0 | 0 | met | ci, every corner |
 | near-Nyquist sine, 16 samples | at most 1 LSB | 1 LSB | 0 | met at every corner | make sine on commit 0cee7f5, default reltol |
 | mismatch ramp, three fixed seeds at tt | at most 1 LSB | 2 LSB (seed 3) | -1 LSB | unmet, listed | make mismatch-ramp on commit 0cee7f5, default reltol |
-| crossings: each block's shortest bench | the rows of each bench | mdac settling 0.220 % at ff, 1.62 V, 85 C, slow passives | 0.030 % | met at both crossings | make crossings; mdac, loop and startup on commit 93b0023 |
+| crossings: each block's shortest bench | the rows of each bench | mdac settling 0.220 % at ff, 1.62 V, 85 C, slow passives | 0.030 % | met at both crossings | make crossings on commit 0cee7f5; mdac, loop and startup again as single runs of sweeps/sweeps.toml on commit 93b0023 |
 | simulation cost of the whole sign-off | at most 240 CPU minutes, ramp 30 a corner | about 515, ramp 81 at ff_cold | -275 | unmet after three attempts, listed | ci and single runs, design notes section 2 |
 
 The ramp also prints the residue path's analog error referred to the input. Over the four corners of the
