@@ -15,18 +15,30 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from twostep import bench  # noqa: E402
 from twostep.codes import MeasurementError, code_centre, corrected_code, worst_error  # noqa: E402
-from twostep.netlist import body_resistance_off  # noqa: E402
+from twostep.netlist import body_resistance_off, mosfets_between, read_devices  # noqa: E402
 from twostep.waves import read_wrdata, value_at  # noqa: E402
+
+KIT = "sky130_fd_pr__"
 
 THRESHOLDS = (1, 8, 15)
 READ_AT    = 150e-9       # fine latches read this long after the rising edge of their own conversion
 RESIDUE_AT = 99.5e-9      # just before the fine sampling instant
 T_MOVE     = 150e-9       # thermometer moved in the phase before the conversion that uses it
 BLOCKS     = (("xclock", "clockgen"), ("xladder", "ladder"), ("xmdac", "mdac"), ("xfine", "flash_fine"))
+AMPLIFY    = (2e-9, 99e-9)   # amplify phase after each rising clk edge, phi2 rise to the fine sampling instant
+VCM        = 0.80
 
-# The fine comparators decide on floating sampler plates, which drifted at ngspice's default reltol in an
-# earlier netlist, so the bench holds reltol at 1e-4 as the comparator bench does.
-OPTIONS = "klu reltol=1e-4"
+# OTA output stage on each side: kit model, channel length (um), the node it hangs from, the node at its
+# other end
+OUTPUT_STAGE = (("nfet_01v8_lvt", 1.0, "output", "fold"),
+                ("pfet_01v8",     0.5, "output", "source"),
+                ("nfet_01v8",     3.0, "fold",   None),
+                ("pfet_01v8",     1.0, "source", None))
+
+# The fine comparators decide on floating sampler plates, which drift at ngspice's default reltol, so the
+# bench runs at the ramp's reltol of 3e-4. At every corner that gave the codes, d1 and d2 of reltol 1e-4,
+# with every residue within 0.1 mV, for about 0.75 times the CPU.
+OPTIONS = "klu reltol=3e-4"
 
 
 def cases():
@@ -53,11 +65,30 @@ def thermometer_sources(counts):
     return "\n".join(lines)
 
 
-def deck(env, levels, counts, stop, options=OPTIONS, body_resistance=True):
+def output_devices(netlist):
+    """Inner device paths of the OTA's output stage, found by their nets in the simulated netlist, so that
+    a drawn OTA's extracted devices are found as well as the schematic's."""
+    devices = read_devices([netlist], "ota")
+    found = []
+    for output in ("outp", "outn"):
+        nodes = {"output": output}
+        for model, length, hangs, reaches in OUTPUT_STAGE:
+            chosen = mosfets_between(devices, model, nodes[hangs], length)
+            if not chosen:
+                raise MeasurementError(f"no {model} of L = {length} um on the OTA's {nodes[hangs]} node")
+            instance, nets = chosen[0]
+            if reaches:
+                nodes[reaches] = nets[2] if nets[0] == nodes[hangs] else nets[0]
+            found.append((f"{output} {model} L={length:g}", f"xmdac.xota.{instance}.m{KIT}{model}"))
+    return found
+
+
+def deck(env, levels, counts, stop, options=OPTIONS, body_resistance=True, stage=()):
     netlists = [env["NETLIST"], bench.ROOT / "spice" / "adc_core.spice"]
     alters = [] if body_resistance else [line for instance, cell in BLOCKS
                                          for line in body_resistance_off(netlists, cell, instance)]
     taps = " ".join(f"tap{k}" for k in range(1, 32))
+    probes = " ".join(f"@m.{path}[vds] @m.{path}[vdsat]" for _, path in stage)
     therm = " ".join(f"t{i}" for i in range(15))
     fine = " ".join(f"f{j}" for j in range(31))
     return bench.front(env, "residue path with the coarse decision one segment off") + bench.sources(
@@ -77,6 +108,7 @@ xfine resp resn {taps} vcm phi2 phi2e phi1 clkf
 .tran 1n {stop:.6e}
 .control
 save {' '.join(f'v(f{j})' for j in range(31))} v(resp) v(resn)
+{f'save {probes}' if stage else ''}
 * With rbodymod = 0 on every MOSFET this deck stopped at ss_hot with "timestep too small" 370 ns into
 * the supply ramp (73 Newton iterations a time point), so the bench keeps the kit's body resistances.
 {chr(10).join(alters)}
@@ -84,8 +116,33 @@ run
 rusage all
 wrdata fine.txt {' '.join(f'v(f{j})' for j in range(31))}
 wrdata residue.txt v(resp) v(resn)
+{f'wrdata stage.txt {probes}' if stage else ''}
 .endc
 """
+
+
+def output_stage(folder, stage, residue, count):
+    """Least |Vds| - |Vdsat| of the output stage and the largest output common-mode excursion from vcm,
+    both over the amplify phases of the cases."""
+    names = [f"{label} {what}" for label, _ in stage for what in ("vds", "vdsat")]
+    waves = read_wrdata(folder / "stage.txt", names)
+    times = waves[names[0]][0]
+    windows = [(bench.edge(bench.SETTLE + offset) + AMPLIFY[0], bench.edge(bench.SETTLE + offset) + AMPLIFY[1])
+               for offset in range(count)]
+    inside = [index for index, time in enumerate(times) if any(start <= time <= end for start, end in windows)]
+    if not inside:
+        raise MeasurementError("no time point falls in an amplify phase")
+    least = None
+    for label, _ in stage:
+        vds, vdsat = waves[f"{label} vds"][1], waves[f"{label} vdsat"][1]
+        margin = min(abs(vds[index]) - abs(vdsat[index]) for index in inside)
+        print(f"{label}: least |Vds| - |Vdsat| {margin * 1e3:.1f} mV in the amplify phases")
+        least = margin if least is None else min(least, margin)
+    rtimes, positive = residue["resp"]
+    negative = residue["resn"][1]
+    excursion = max(abs((p + n) / 2 - VCM) for time, p, n in zip(rtimes, positive, negative)
+                    if any(start <= time <= end for start, end in windows))
+    return least, excursion
 
 
 def main():
@@ -99,7 +156,8 @@ def main():
     levels = [0.0] * bench.SETTLE + [code_centre(code) for code, _ in chosen]
     counts = [8] * bench.SETTLE + [count for _, count in chosen]
     stop = bench.edge(len(levels) + 1)
-    _, cpu = bench.run_ngspice(env, deck(env, levels, counts, stop, args.options, args.body_resistance),
+    stage = output_devices(env["NETLIST"])
+    _, cpu = bench.run_ngspice(env, deck(env, levels, counts, stop, args.options, args.body_resistance, stage),
                               "overlap")
     folder = Path(env["DIR"])
     waves = read_wrdata(folder / "fine.txt", [f"f{j}" for j in range(31)])
@@ -120,6 +178,7 @@ def main():
         measured.append(corrected_code(count, ones))
         rows.append((code, count, ones, measured[-1]))
     worst, index = worst_error(expected, measured)
+    headroom, excursion = output_stage(folder, stage, residue, len(chosen))
     with open(folder / "overlap_codes.csv", "w", newline="") as table:
         writer = csv.writer(table)
         writer.writerow(["expected", "forced_d1", "d2", "measured"])
@@ -128,6 +187,8 @@ def main():
         print(f"code {code:3d}: d1 forced to {count:2d}, d2 = {ones:2d}, corrected {got:3d}")
     print(f"options: {args.options}, body resistance {'on' if args.body_resistance else 'off'}")
     print(f"max_error_lsb = {worst}")
+    print(f"output_headroom_mv = {headroom * 1e3:.1f}")
+    print(f"output_cm_excursion_mv = {excursion * 1e3:.1f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

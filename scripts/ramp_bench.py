@@ -22,7 +22,7 @@ from twostep import bench  # noqa: E402
 from twostep.codes import (COARSE_STEP, FULLSCALE, VR, MeasurementError, bits_to_code, code_centre,  # noqa: E402
                            corrected_code, ideal_code, ideal_coarse, ones_count, ramp_codes, worst_error)
 from twostep.netlist import body_resistance_off  # noqa: E402
-from twostep.residue import ideal_residue, input_resistance, residue_figures  # noqa: E402
+from twostep.residue import ideal_residue, input_resistance, residue_figures, transfer_figures  # noqa: E402
 from twostep.waves import (falling_crossings, first_between, read_wrdata, rising_crossings,  # noqa: E402
                            time_average, value_at)
 
@@ -255,6 +255,8 @@ def report(points, averages):
     # kick of the opening top-plate switches (1.2 mV at the ends of the scale at tt), after the sample.
     figures = residue_figures([point["input"] for point in points], [point["d1"] for point in points],
                               [point["residue"] for point in points], [point["reference"] for point in points])
+    transfer = transfer_figures([point["input"] for point in points], [point["d1"] for point in points],
+                                [point["residue"] for point in points], [point["reference"] for point in points])
     for point, error in zip(points, figures["errors_lsb"]):
         point["residue_error_lsb"] = error
     uses = sum(point["d1"] != point["ideal_d1"] for point in points)
@@ -267,6 +269,9 @@ def report(points, averages):
     print(f"residue_offset_lsb = {figures['offset_lsb']:.4f}")
     print(f"residue_gain_error_pct = {figures['gain_error_pct']:.4f}")
     print(f"residue_worst_lsb = {figures['worst_lsb']:.4f}")
+    print(f"transfer_gain_error_pct = {transfer['gain_error_pct']:.4f}")
+    print(f"transfer_offset_lsb = {transfer['offset_lsb']:.4f}")
+    print(f"reference_error_pct = {(averages['reference'] / VR - 1) * 100:.4f}")
     print(f"reference_current_ua = {averages['current'] * 1e6:.3f}")
     print(f"reference_resistance_kohm = {input_resistance(averages['reference'], averages['current']) / 1e3:.4f}")
 

@@ -49,7 +49,18 @@ def test_overlap_deck_turns_every_body_resistance_off(environment):
     for instance, _ in overlap_bench.BLOCKS:
         assert any(line.startswith(f"alter @m.{instance}.") for line in alters)
     assert text.index(alters[-1]) < text.index("\nrun\n")
-    assert ".options klu reltol=1e-4\n" in text
+    assert ".options klu reltol=3e-4\n" in text
+    assert "stage.txt" not in text
+
+
+def test_overlap_deck_probes_the_output_stage(environment):
+    stage = overlap_bench.output_devices(ROOT / "spice" / "ota.spice")
+    assert [path for _, path in stage[:4]] == [
+        "xmdac.xota.xm8.msky130_fd_pr__nfet_01v8_lvt", "xmdac.xota.xm12.msky130_fd_pr__pfet_01v8",
+        "xmdac.xota.xm6.msky130_fd_pr__nfet_01v8", "xmdac.xota.xm10.msky130_fd_pr__pfet_01v8"]
+    text = overlap_deck(environment, stage=stage)
+    assert "@m.xmdac.xota.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat]" in text
+    assert "wrdata stage.txt" in text
 
 
 def test_overlap_deck_keeps_body_resistance_and_takes_options(environment):
@@ -92,3 +103,42 @@ def test_noise_operating_point_held_at_vcm_passes(common_mv):
 def test_noise_operating_point_off_vcm_fails(common_mv):
     with pytest.raises(MeasurementError, match="did not hold it"):
         noise_bench.held_common_mode(common_mv)
+
+
+def write_stage(folder, rows):
+    """wrdata layout: each vector's column follows its own copy of the time."""
+    lines = [" ".join(f"{time:.6e} {value:.6f}" for value in values) for time, values in rows]
+    (folder / "stage.txt").write_text("\n".join(lines) + "\n")
+
+
+def stage_rows(first, second):
+    """Two devices over three time points: before, inside and after the first amplify phase."""
+    start = bench.edge(bench.SETTLE)
+    times = [start - 50e-9, start + 50e-9, start + 150e-9]
+    return [(times[0], [0.0, 0.0, 0.0, 0.0]), (times[1], [first, 0.1, -second, -0.2]),
+            (times[2], [0.0, 0.0, 0.0, 0.0])]
+
+
+def test_output_stage_takes_the_least_headroom_in_either_order(tmp_path):
+    stage = [("a", "x.a"), ("b", "x.b")]
+    start = bench.edge(bench.SETTLE)
+    residue = {"resp": ([start + 50e-9], [0.90]), "resn": ([start + 50e-9], [0.76])}
+    write_stage(tmp_path, stage_rows(0.15, 0.23))
+    least, excursion = overlap_bench.output_stage(tmp_path, stage, residue, 1)
+    assert least == pytest.approx(0.03) and excursion == pytest.approx(0.03)
+    write_stage(tmp_path, stage_rows(0.13, 0.25))
+    least, _ = overlap_bench.output_stage(tmp_path, stage, residue, 1)
+    assert least == pytest.approx(0.03)
+    write_stage(tmp_path, stage_rows(0.08, 0.25))
+    least, _ = overlap_bench.output_stage(tmp_path, stage, residue, 1)
+    assert least == pytest.approx(-0.02)
+
+
+def test_output_stage_needs_its_waves(tmp_path):
+    stage = [("a", "x.a"), ("b", "x.b")]
+    residue = {"resp": ([0.0], [0.8]), "resn": ([0.0], [0.8])}
+    with pytest.raises(MeasurementError, match="cannot read"):
+        overlap_bench.output_stage(tmp_path, stage, residue, 1)
+    (tmp_path / "stage.txt").write_text("1e-9 0.1 1e-9 0.1\n")
+    with pytest.raises(MeasurementError, match="fields"):
+        overlap_bench.output_stage(tmp_path, stage, residue, 1)

@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from twostep.codes import MeasurementError
-from twostep.netlist import body_resistance_off, logical_lines, mosfet_paths, read_subcircuits
+from twostep.netlist import (body_resistance_off, logical_lines, mosfet_paths, mosfets_between, read_devices,
+                             read_subcircuits)
 
 CASES = Path(__file__).resolve().parent / "cases" / "hierarchy"
 
@@ -50,3 +51,30 @@ def test_cell_without_mosfets_fails(tmp_path):
     netlist.write_text("* caps only\n.subckt caps a b\nxc a b sky130_fd_pr__cap_mim_m3_1 w=2 l=2\n.ends caps\n")
     with pytest.raises(MeasurementError, match="no kit MOSFET"):
         body_resistance_off([netlist], "caps", "xcaps")
+
+
+# ----------------------------------------------------------------------------
+# Devices by their nets
+# ----------------------------------------------------------------------------
+def test_cascode_found_by_its_output_and_length():
+    devices = read_devices([CASES / "stage.spice"], "stage")
+    assert [device[0] for device in devices] == ["xcasc", "xswitch", "xsink"]
+    assert mosfets_between(devices, "nfet_01v8_lvt", "outp", 1.0) == [("xcasc", ["outp", "vbn", "fold", "vssa"])]
+    assert [name for name, _ in mosfets_between(devices, "nfet_01v8_lvt", "outp")] == ["xcasc", "xswitch"]
+    assert mosfets_between(devices, "nfet_01v8", "fold", 3.0)[0][0] == "xsink"
+
+
+def test_extracted_fingers_in_either_orientation_and_metres():
+    devices = read_devices([CASES / "stage.spice"], "stage_flat")
+    assert [name for name, _ in mosfets_between(devices, "nfet_01v8_lvt", "outp", 1.0)] == ["x0", "x1"]
+    assert mosfets_between(devices, "nfet_01v8_lvt", "outp", 0.15) == []
+    assert mosfets_between(devices, "pfet_01v8", "outp") == []
+
+
+def test_missing_cell_and_garbled_length_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="ota is not in the netlist"):
+        read_devices([CASES / "stage.spice"], "ota")
+    broken = tmp_path / "broken.spice"
+    broken.write_text("* broken\n.subckt stage outp\nx1 outp g s b sky130_fd_pr__nfet_01v8 w=1 l=one\n.ends stage\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        mosfets_between(read_devices([broken], "stage"), "nfet_01v8", "outp", 1.0)

@@ -5,7 +5,8 @@
 import pytest
 
 from twostep.codes import LSB, MeasurementError, code_centre
-from twostep.residue import dac_level, ideal_residue, input_resistance, residue_figures, straight_line
+from twostep.residue import (analog_code, dac_level, ideal_residue, input_resistance, residue_figures,
+                             straight_line, transfer_figures)
 
 
 # ----------------------------------------------------------------------------
@@ -59,6 +60,42 @@ def test_reference_at_the_pins_sets_the_dac_level():
     assert shifted["worst_lsb"] > 0.5
 
 
+def test_analog_code_of_a_code_centre():
+    for code, d1 in ((16, 1), (16, 0), (100, 6), (240, 15)):
+        residue = ideal_residue(code_centre(code), d1, 0.5)
+        assert analog_code(d1, residue, 0.5) == pytest.approx(code)
+
+
+def test_transfer_against_the_nominal_reference():
+    inputs, coarse, _, _ = synthetic(1.0, 0.0)
+    residues = [ideal_residue(vin, d1, 0.5) for vin, d1 in zip(inputs, coarse)]
+    figures = transfer_figures(inputs, coarse, residues, [0.5] * len(inputs))
+    assert figures["gain_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["offset_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_sagging_reference_reads_as_positive_gain_error():
+    # pins 0.4 % low: the residue is right against the pins, and every code is 0.5/0.498 times too far out
+    inputs, coarse, _, _ = synthetic(1.0, 0.0)
+    residues = [ideal_residue(vin, d1, 0.498) for vin, d1 in zip(inputs, coarse)]
+    figures = transfer_figures(inputs, coarse, residues, [0.498] * len(inputs))
+    assert figures["gain_error_pct"] == pytest.approx(0.4016, abs=1e-4)
+    assert figures["offset_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert residue_figures(inputs, coarse, residues, [0.498] * len(inputs))["gain_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    high = transfer_figures(inputs, coarse, [ideal_residue(vin, d1, 0.502) for vin, d1 in zip(inputs, coarse)],
+                            [0.502] * len(inputs))
+    assert high["gain_error_pct"] == pytest.approx(-0.3984, abs=1e-4)
+
+
+def test_transfer_offset_sign_and_size():
+    inputs, coarse, residues, references = synthetic(1.0, 0.004)
+    figures = transfer_figures(inputs, coarse, residues, references)
+    assert figures["offset_lsb"] == pytest.approx(0.128, abs=1e-6)
+    assert figures["gain_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    lower = transfer_figures(*synthetic(1.0, -0.004))
+    assert lower["offset_lsb"] == pytest.approx(-0.128, abs=1e-6)
+
+
 def test_reference_resistance():
     assert input_resistance(0.5, 78e-6) == pytest.approx(6410.3, abs=0.1)
 
@@ -97,6 +134,20 @@ def test_garbled_values_fail():
         residue_figures(inputs, coarse[:-1] + [16], residues, references)
     with pytest.raises(MeasurementError, match="not positive"):
         residue_figures(inputs, coarse, residues, references[:-1] + [-0.5])
+
+
+def test_transfer_rejects_missing_and_garbled_input():
+    inputs, coarse, residues, references = synthetic(1.0, 0.0)
+    with pytest.raises(MeasurementError, match="references"):
+        transfer_figures(inputs, coarse, residues, references[:-1])
+    with pytest.raises(MeasurementError):
+        transfer_figures([], [], [], [])
+    with pytest.raises(MeasurementError, match="input voltage"):
+        transfer_figures(inputs[:-1] + [None], coarse, residues, references)
+    with pytest.raises(MeasurementError, match="nominal"):
+        transfer_figures(inputs, coarse, residues, references, nominal=0.0)
+    with pytest.raises(MeasurementError, match="residue"):
+        transfer_figures(inputs, coarse, residues[:-1] + [float("inf")], references)
 
 
 def test_fit_needs_two_distinct_abscissae():

@@ -118,3 +118,62 @@ def body_resistance_off(netlists, top, prefix):
     if not paths:
         raise MeasurementError(f"no kit MOSFET under {prefix}")
     return [f"alter @m.{path}[rbodymod]=0" for path in paths]
+
+
+# ----------------------------------------------------------------------------
+# Devices by their nets
+# ----------------------------------------------------------------------------
+def read_devices(paths, cell):
+    """Kit devices that subcircuit cell instantiates: (instance, nets, kit model, parameters).
+
+    Works on a schematic and on a flat extracted netlist alike, since it goes by nets, not names."""
+    devices, current, found = [], None, False
+    for path in paths:
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+        for line in logical_lines(text):
+            words = line.split()
+            if words[0] == ".subckt":
+                current = words[1]
+                found = found or current == cell
+            elif words[0] == ".ends":
+                current = None
+            elif current == cell and words[0].startswith("x"):
+                names = [word for word in words[1:] if "=" not in word and word != "params:"]
+                if names and names[-1].startswith(KIT_PREFIX):
+                    parameters = {}
+                    for word in words[1:]:
+                        if "=" in word:
+                            key, value = word.split("=", 1)
+                            parameters[key] = value
+                    devices.append((words[0], names[:-1], names[-1], parameters))
+    if not found:
+        raise MeasurementError(f"subcircuit {cell} is not in the netlist")
+    return devices
+
+
+def mosfets_between(devices, model, net, length=None):
+    """MOSFETs of one kit model whose drain or source is on net, optionally of one channel length (um)."""
+    chosen = []
+    for instance, nets, kind, parameters in devices:
+        if kind != KIT_PREFIX + model or len(nets) != 4 or net not in (nets[0], nets[2]):
+            continue
+        if length is not None and abs(_length_um(parameters) - length) > 1e-3:
+            continue
+        chosen.append((instance, nets))
+    return chosen
+
+
+def _length_um(parameters):
+    text = parameters.get("l")
+    if text is None:
+        raise MeasurementError("a MOSFET line gives no channel length")
+    text = text.strip("'{}").removesuffix("u")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"channel length {parameters['l']} is not a number") from None
+    # lengths given in metres, as some extractors write them
+    return value * 1e6 if value < 1e-3 else value

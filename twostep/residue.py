@@ -4,7 +4,9 @@
 
 import math
 
-from twostep.codes import COARSE_COUNT, LSB, RESIDUE_GAIN, MeasurementError
+from twostep.codes import BITS, COARSE_COUNT, LSB, RESIDUE_GAIN, VR, MeasurementError
+
+FINE_LEVELS = 16          # fine thresholds per reference, (j - 16) x Vr / 16 on the residue
 
 
 def dac_level(coarse, reference):
@@ -59,6 +61,41 @@ def residue_figures(inputs, coarse, residues, references):
         "worst_lsb": abs(errors[worst]),
         "worst_index": worst,
         "errors_lsb": errors,
+    }
+
+
+def analog_code(coarse, residue, reference):
+    """Code of a point with its fine decision taken as continuous, against the reference at the pins.
+
+    The fine flash counts the thresholds (j - 16) x Vr / 16 below the residue, so a residue midway between
+    two of them sits at the centre of its code."""
+    _finite(residue, "residue")
+    dac_level(coarse, reference)
+    return 16 * coarse + FINE_LEVELS * residue / reference + 7.5
+
+
+def transfer_figures(inputs, coarse, residues, references, nominal=VR):
+    """Gain error (%) and offset (LSB) of the whole transfer against a nominal reference.
+
+    The converter is ratiometric to the reference at its pins, so a reference that sags under the ladder's
+    current shows here as gain error, while residue_figures, which is taken against the pins, hides it."""
+    count = len(inputs)
+    if not count or not len(coarse) == len(residues) == len(references) == count:
+        raise MeasurementError(f"{count} inputs, {len(coarse)} coarse counts, {len(residues)} residues and "
+                               f"{len(references)} references given")
+    _finite(nominal, "nominal reference")
+    if nominal <= 0:
+        raise MeasurementError(f"nominal reference {nominal:.4g} V is not positive")
+    middle = 2**(BITS - 1) - 0.5
+    ideal = []
+    for vin in inputs:
+        _finite(vin, "input voltage")
+        ideal.append(2**(BITS - 1) * vin / nominal + middle)
+    measured = [analog_code(d1, residue, vr) for d1, residue, vr in zip(coarse, residues, references)]
+    slope, intercept = straight_line(ideal, measured)
+    return {
+        "gain_error_pct": (slope - 1) * 100,
+        "offset_lsb": slope * middle + intercept - middle,
     }
 
 
