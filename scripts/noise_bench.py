@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from twostep import bench  # noqa: E402
 from twostep.codes import MeasurementError  # noqa: E402
+from twostep.netlist import read_devices  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 GAIN      = 8                 # nominal residue gain, referring residue noise to the input
@@ -32,18 +33,33 @@ def subcircuit(netlist, name):
     return found[1]
 
 
-def mim_area(body, first_node, prefix=""):
-    """Sum of w*l (um^2, drawn) over the MIM capacitors of a subcircuit whose top plate is first_node."""
+def mim_area(body, first_node, plates=None):
+    """Sum of w*l (um^2, drawn) over the MIM capacitors of a subcircuit whose top plate is first_node, and,
+    if plates is given, whose bottom plate is one of those nets."""
     drawn = []
     for line in body.splitlines():
-        words = line.split()
-        if len(words) >= 4 and words[0].lower().startswith(prefix.lower()) and "cap_mim_m3_1" in line.lower() \
-                and words[1].lower() == first_node:
+        words = line.lower().split()
+        if len(words) >= 4 and "cap_mim_m3_1" in line.lower() and words[1] == first_node \
+                and (plates is None or words[2] in plates):
             size = dict(re.findall(r"(\w+)\s*=\s*([\d.eE+-]+)", line))
             drawn.append((float(size["w"]), float(size["l"])))
     if not drawn:
-        raise MeasurementError(f"no MIM capacitor{' ' + prefix if prefix else ''} has its top plate on {first_node}")
+        raise MeasurementError(f"no MIM capacitor has its top plate on {first_node}"
+                               f"{' and its bottom plate on ' + ', '.join(sorted(plates)) if plates else ''}")
     return drawn
+
+
+def feedback_plates(netlist, output="outp"):
+    """Nets of mdac_array that a switch joins to the output: Cf's bottom plate among them.
+
+    Found by nets, because a drawn array's extracted netlist keeps no instance names."""
+    plates = set()
+    for _, nets, model, _ in read_devices([netlist], "mdac_array"):
+        if "fet" in model and len(nets) == 4 and output in (nets[0], nets[2]):
+            plates.add(nets[2] if nets[0] == output else nets[0])
+    if not plates:
+        raise MeasurementError(f"no switch of mdac_array reaches {output}")
+    return plates
 
 
 def capacitance(drawn, area_ff, grow_um):
@@ -199,7 +215,7 @@ def main():
 
     array = subcircuit(env["NETLIST"], "mdac_array")
     sampling = capacitance(mim_area(array, "sump"), area_ff, grow_um) \
-        - capacitance(mim_area(array, "sump", "xcf"), area_ff, grow_um)
+        - capacitance(mim_area(array, "sump", feedback_plates(env["NETLIST"])), area_ff, grow_um)
     sampler = capacitance(mim_area(subcircuit(env["NETLIST"], "comparator"), "topp"), area_ff, grow_um)
 
     terms = {

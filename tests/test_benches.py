@@ -105,6 +105,38 @@ def test_noise_operating_point_off_vcm_fails(common_mv):
         noise_bench.held_common_mode(common_mv)
 
 
+def test_feedback_units_found_by_their_switch_to_the_output():
+    netlist = ROOT / "spice" / "mdac_array.spice"
+    plates = noise_bench.feedback_plates(netlist)
+    assert "cfp" in plates and not any(name.startswith("bp") for name in plates)
+    body = noise_bench.subcircuit(netlist, "mdac_array")
+    assert len(noise_bench.mim_area(body, "sump")) == 18
+    assert noise_bench.mim_area(body, "sump", plates) == [(4.82, 4.82), (4.82, 4.82)]
+
+
+def test_feedback_units_by_nets_of_an_extracted_array(tmp_path):
+    netlist = tmp_path / "array.spice"
+    netlist.write_text("* flat\n.subckt mdac_array sump outp phi2 vssa\n"
+                       "x0 sump a_10_20# sky130_fd_pr__cap_mim_m3_1 w=4.82 l=4.82\n"
+                       "x1 sump a_30_20# sky130_fd_pr__cap_mim_m3_1 w=4.82 l=4.82\n"
+                       "x2 outp phi2 a_30_20# vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15\n.ends\n")
+    plates = noise_bench.feedback_plates(netlist)
+    assert plates == {"a_30_20#"}
+    assert noise_bench.mim_area(noise_bench.subcircuit(netlist, "mdac_array"), "sump", plates) == [(4.82, 4.82)]
+
+
+def test_array_without_output_switch_fails(tmp_path):
+    netlist = tmp_path / "array.spice"
+    netlist.write_text("* flat\n.subckt mdac_array sump outp\nx0 sump b sky130_fd_pr__cap_mim_m3_1 w=4 l=4\n.ends\n")
+    with pytest.raises(MeasurementError, match="no switch of mdac_array reaches outp"):
+        noise_bench.feedback_plates(netlist)
+    with pytest.raises(MeasurementError, match="bottom plate on cfp"):
+        noise_bench.mim_area(noise_bench.subcircuit(netlist, "mdac_array"), "sump", {"cfp"})
+
+
+# ----------------------------------------------------------------------------
+# Overlap bench output stage
+# ----------------------------------------------------------------------------
 def write_stage(folder, rows):
     """wrdata layout: each vector's column follows its own copy of the time."""
     lines = [" ".join(f"{time:.6e} {value:.6f}" for value in values) for time, values in rows]
