@@ -9,18 +9,35 @@ JOBS    ?= $(shell nproc)
 BENCH   ?= ramp
 VVP     := build/cosim/correction.vvp
 
-.PHONY: all build ramp ramp-points overlap-options sim sine test pytest signoff pending plots clean crossings mismatch-ramp
+.PHONY: all build layout extracted rbody couplings ramp ramp-points overlap-options sim sine test pytest signoff pending plots clean crossings mismatch-ramp
 
 all: build
 
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-build: $(VVP)
+build: $(VVP) rbody
 
 $(VVP): rtl/correction.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s correction -o $@ rtl/correction.sv
+
+# drawn leaves of the MDAC core, GDS only
+LAYOUT_CELLS := ota mdac_array
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/$*.py $@
+
+# the drawn leaves' extracted netlists, which every bench simulates, and the rbodymod
+# includes of the decks that hold them, whose device names come from those netlists
+extracted: layout
+	signoff extract signoff/adc.toml $(LAYOUT_CELLS)
+
+rbody: extracted
+	$(PYTHON) scripts/body_alters.py --drawn
 
 # ----------------------------------------------------------------------------
 # Main job and single benches
@@ -60,10 +77,14 @@ overlap-options: build
 # ----------------------------------------------------------------------------
 # Tests: Python tests and the whole sign-off
 # ----------------------------------------------------------------------------
-test: build pending signoff pytest
+test: build pending couplings signoff pytest
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rxX tests
+
+# summing-node couplings and wiring of the drawn core, from its extracted netlists
+couplings: build
+	$(PYTHON) scripts/couplings.py
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do \

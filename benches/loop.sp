@@ -30,6 +30,12 @@ Bcm    vcms   0 v=0.80*v(ramp)
 Rrp    vrefps vrefp 10
 Rrn    vrefns vrefn 10
 Rcm    vcms   vcm   10
+* The reference is decoupled at the pins, as in the converter benches.
+* Without it the extracted array's DAC edges stopped the transient at
+* ss_cold with a time step too small at vrefp.
+Crp    vrefp  0     1n
+Crn    vrefn  0     1n
+Ccm    vcm    0     1n
 Bbias  vdda ibias i=10u*v(ramp)
 Rvinp  vcm vinp 50
 Rvinn  vcm vinn 50
@@ -131,10 +137,11 @@ Chold  xota.vcmfb 0 1e-18
 * Solver and body resistances
 * ----------------------------------------------------------------------------
 * The include sets rbodymod = 0 on every MOSFET before the analysis, which
-* removes three body nodes a device. scripts/body_alters.py writes it.
+* removes three body nodes a device. make build writes it with
+* scripts/body_alters.py from the extracted netlists of the drawn leaves.
 * KLU is left off, because it needed more Newton iterations on the OTA and
 * MDAC netlist and ran slower than the default solver.
-.include rbody/loop.inc
+.include ../build/rbody/loop.inc
 
 * ----------------------------------------------------------------------------
 * Runs and figures

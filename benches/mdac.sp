@@ -108,10 +108,11 @@ Cwresn outn vssa 20f
 * Solver and body resistances
 * ----------------------------------------------------------------------------
 * The include sets rbodymod = 0 on every MOSFET before the analysis, which
-* removes three body nodes a device. scripts/body_alters.py writes it.
+* removes three body nodes a device. make build writes it with
+* scripts/body_alters.py from the extracted netlists of the drawn leaves.
 * KLU is left off, because it needed more Newton iterations on the OTA and
 * MDAC netlist and ran slower than the default solver.
-.include rbody/mdac.inc
+.include ../build/rbody/mdac.inc
 
 .control
 save v(outp) v(outn) v(vrefp) v(vrefn) v(phi2) v(vcm)

@@ -90,10 +90,11 @@ XCloadn outn vssa sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * Solver and body resistances
 * ----------------------------------------------------------------------------
 * The include sets rbodymod = 0 on every MOSFET before the analysis, which
-* removes three body nodes a device. scripts/body_alters.py writes it.
+* removes three body nodes a device. make build writes it with
+* scripts/body_alters.py from the extracted netlists of the drawn leaves.
 * KLU is left off, because it needed more Newton iterations on the OTA and
 * MDAC netlist and ran slower than the default solver.
-.include rbody/ota_offset.inc
+.include ../build/rbody/ota_offset.inc
 
 * ----------------------------------------------------------------------------
 * Run and figures

@@ -103,10 +103,11 @@ Cwresn outn vssa 20f
 * Solver and body resistances
 * ----------------------------------------------------------------------------
 * The include sets rbodymod = 0 on every MOSFET before the analysis, which
-* removes three body nodes a device. scripts/body_alters.py writes it.
+* removes three body nodes a device. make build writes it with
+* scripts/body_alters.py from the extracted netlists of the drawn leaves.
 * KLU is left off, because it needed more Newton iterations on the OTA and
 * MDAC netlist and ran slower than the default solver.
-.include rbody/startup.inc
+.include ../build/rbody/startup.inc
 
 * ----------------------------------------------------------------------------
 * Run and figures

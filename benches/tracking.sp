@@ -201,9 +201,7 @@ option noinit reltol=1e-4
 setplot const
 let levels    = 13
 let swept     = vector(levels)*0.05 + 0.5
-let rin_mdac  = vector(levels)*0
 let rin_comp  = vector(levels)*0
-let rtop_mdac = 0
 let rtop_comp = 0
 let vcmi      = 0
 let index     = 0
@@ -212,23 +210,18 @@ let index     = 0
 * Switch resistance at the operating point, clk low, tracking
 * ----------------------------------------------------------------------------
 * Each gate's resistance is 1/(gds_n + gds_p) with both plates at the level.
-* The top-plate switches sit at vcmi and at the comparator bias (vcm), so
-* each has one value.
+* The top-plate switch sits at the comparator bias (vcm), so it has one
+* value. Only the schematic comparator is probed: the drawn array's devices
+* are renumbered by extraction, so the MDAC path is judged by its nets.
 while index < levels
   let step = swept[index] - 0.8
   alter vswp dc = $&step
   alter vswn dc = $&step
   op
-  let gn = @m.xmdac.xarray.xni1p.msky130_fd_pr__nfet_01v8_lvt[gds]
-  let gp = @m.xmdac.xarray.xpi1p.msky130_fd_pr__pfet_01v8_lvt[gds]
-  let const.rin_mdac[index] = 1/(gn + gp)
   let gn = @m.xcomp.xtrkpn.msky130_fd_pr__nfet_01v8_lvt[gds]
   let gp = @m.xcomp.xtrkpp.msky130_fd_pr__pfet_01v8_lvt[gds]
   let const.rin_comp[index] = 1/(gn + gp)
   if index = 6
-    let gn = @m.xmdac.xarray.xntopp.msky130_fd_pr__nfet_01v8_lvt[gds]
-    let gp = @m.xmdac.xarray.xptopp.msky130_fd_pr__pfet_01v8_lvt[gds]
-    let const.rtop_mdac = 1/(gn + gp)
     let gn = @m.xcomp.xtoppn.msky130_fd_pr__nfet_01v8_lvt[gds]
     let gp = @m.xcomp.xtoppp.msky130_fd_pr__pfet_01v8_lvt[gds]
     let const.rtop_comp = 1/(gn + gp)
@@ -240,16 +233,13 @@ setplot const
 alter vswp dc = 0
 alter vswn dc = 0
 
-let mdac_input_switch_kohm      = vecmax(rin_mdac)/1000
 let comparator_track_switch_kohm = vecmax(rin_comp)/1000
-let mdac_top_switch_kohm        = rtop_mdac/1000
 let comparator_top_switch_kohm = rtop_comp/1000
 let index = 0
 while index < levels
   let level = swept[index]
-  let rm = rin_mdac[index]/1000
   let rc = rin_comp[index]/1000
-  echo "switches at $&level V: MDAC input $&rm kohm, comparator track $&rc kohm"
+  echo "switches at $&level V: comparator track $&rc kohm"
   let index = index + 1
 end
 
@@ -436,9 +426,7 @@ while k < samples
   echo "sine sample $&k: source $&vs mV, MDAC error $&em mV, coarse error $&ec mV"
   let k = k + 1
 end
-echo "mdac_input_switch_kohm = $&mdac_input_switch_kohm"
 echo "comparator_track_switch_kohm = $&comparator_track_switch_kohm"
-echo "mdac_top_switch_kohm = $&mdac_top_switch_kohm"
 echo "comparator_top_switch_kohm = $&comparator_top_switch_kohm"
 let vcmi_v = const.vcmi
 echo "vcmi_v = $&vcmi_v"

@@ -1,5 +1,5 @@
 * ============================================================================
-* mdac.spice   residue amplifier: OTA, capacitor array and wire loads
+* mdac.spice   residue amplifier: OTA and capacitor array
 * ============================================================================
 
 .subckt mdac vinp vinn vrefp vrefn vcm cmref ibias
@@ -13,13 +13,7 @@ Xarray vinp vinn vrefp vrefn vcm vcmi
 * sump feeds the inverting input for outp
 Xota   sumn sump outp outn cmref vcmi ibias phi1 phi1b phi2 phi2b vdda vssa ota
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-Cwsump  sump  vssa 15f
-Cwsumn  sumn  vssa 15f
-Cwoutp  outp  vssa 40f
-Cwoutn  outn  vssa 40f
-Cwvcmi  vcmi  vssa 30f
+* Both leaves are drawn and abut, so their wiring comes from their extracted
+* netlists and this parent adds no wire load of its own.
 
 .ends mdac

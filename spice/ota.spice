@@ -16,7 +16,7 @@ XMPB   vbp   vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 
 
 * cascode gates
 XMC    vbpc  ibias vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=3    ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPC   vbpc  vbpc  vdda  vdda  sky130_fd_pr__pfet_01v8     w=1   l=4    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, leaves 0.5 V across the pfet sources
+XMPC   vbpc  vbpc  vdda  vdda  sky130_fd_pr__pfet_01v8     w=1   l=1.5  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ splits the pfet headroom at the high output: 34 mV spare for the sources at ss_cold, 26 mV for the cascodes at ss_hot
 XMD    vbnc  vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMND   vbnc  vbnc  vssa  vssa  sky130_fd_pr__nfet_01v8_lvt w=1   l=3    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the fold nodes near 0.35 V, 0.1 V above the sink's Vdsat
 
@@ -42,7 +42,7 @@ XMRN   rn1   vbn   vssa  vssa  sky130_fd_pr__nfet_01v8     w=3   l=3    ad=0.87 
 * the tail node, whatever their threshold. With their gates at ground they
 * went into triode at ff, 85 C (threshold 0.27 V against a fold node at 0.39 V).
 XMV    vm1   vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2 $ 20 uA: 10 uA stack, 5 uA a follower
-XMVC   va    vbpc  vm1   vdda  sky130_fd_pr__pfet_01v8     w=20  l=0.5  ad=2.9  as=2.9  pd=20   ps=20
+XMVC   va    vbpc  vm1   vdda  sky130_fd_pr__pfet_01v8     w=30  l=0.5  ad=4.35 as=4.35 pd=30   ps=30   $ the output cascodes' density, so XMV sits at the sources' Vds
 XMVA   va    va    vn1   vssa  sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 $ two diodes near 0.9 uA/um put va at 1.15 V at tt
 XMVB   vn1   vn1   vssa  vssa  sky130_fd_pr__nfet_01v8_lvt w=10  l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58
 XMVR   vcmi  vcmi  va    va    sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 ad=1.36 as=1.36 pd=9.48 ps=9.48 $ 5 uA at the pair's 1.08 uA/um
@@ -69,8 +69,8 @@ XM7    outn  vbnc  fn    vssa  sky130_fd_pr__nfet_01v8_lvt w=40  l=1    ad=5.8  
 XM8    outp  vbnc  fp    vssa  sky130_fd_pr__nfet_01v8_lvt w=40  l=1    ad=5.8  as=5.8  pd=40   ps=40
 XM9    sn    vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4 $ 40 uA folding current
 XM10   sp    vbp   vdda  vdda  sky130_fd_pr__pfet_01v8     w=3   l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4
-XM11   outn  vbpc  sn    vdda  sky130_fd_pr__pfet_01v8     w=20  l=0.5  ad=2.9  as=2.9  pd=20   ps=20
-XM12   outp  vbpc  sp    vdda  sky130_fd_pr__pfet_01v8     w=20  l=0.5  ad=2.9  as=2.9  pd=20   ps=20
+XM11   outn  vbpc  sn    vdda  sky130_fd_pr__pfet_01v8     w=60  l=0.5  ad=8.7  as=8.7  pd=60   ps=60   $ wide for a low Vdsat: at 20 um the output at 1.05 V put it 21 mV into triode at ss_hot
+XM12   outp  vbpc  sp    vdda  sky130_fd_pr__pfet_01v8     w=60  l=0.5  ad=8.7  as=8.7  pd=60   ps=60
 
 * ----------------------------------------------------------------------------
 * Switched-capacitor CMFB

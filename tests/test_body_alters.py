@@ -50,7 +50,7 @@ def test_the_title_line_is_never_an_instance(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Committed includes
+# Committed and built includes
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("name", body_alters.DECKS)
 def test_committed_include_follows_its_deck(name):
@@ -60,12 +60,14 @@ def test_committed_include_follows_its_deck(name):
 
 def test_every_deck_bench_carries_its_include_or_keeps_rbodymod():
     for deck in sorted((ROOT / "benches").glob("*.sp")):
-        carries = ".include rbody/" in deck.read_text().lower()
+        text = deck.read_text().lower()
         if deck.stem in body_alters.BODY_ON:
-            assert not carries
+            assert "rbody/" not in text
+        elif deck.stem in body_alters.DRAWN_DECKS:
+            assert f".include ../build/rbody/{deck.stem}.inc" in text
         else:
             assert deck.stem in body_alters.DECKS
-            assert f".include rbody/{deck.stem}.inc" in deck.read_text().lower()
+            assert f".include rbody/{deck.stem}.inc" in text
 
 
 def test_an_added_mosfet_makes_the_include_stale(tmp_path, monkeypatch):
@@ -83,6 +85,30 @@ def test_an_added_mosfet_makes_the_include_stale(tmp_path, monkeypatch):
     after = body_alters.include_text("clocks")
     assert after != before
     assert after.count("alter @m.") == 4 and "@m.xinv2.xp." in after
+
+
+def test_drawn_leaf_devices_come_from_its_extraction(tmp_path, monkeypatch):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "ota.spice").write_text(
+        "* ota, extracted\n.subckt ota inp inn outp outn cmref vcmi ibias phi1 phi1b phi2 phi2b vdda vssa\n"
+        "X0 d1 inp cs cs sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35\nX1 outp vbnc fp vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1\n"
+        "Cw0 inp vssa 1e-16\n.ends ota\n")
+    (extracted / "mdac_array.spice").write_text(
+        "* array\n.subckt mdac_array sump sumn vssa\nX0 sump b sky130_fd_pr__cap_mim_m3_1 w=4.82 l=4.82\n"
+        "X1 b phi1 vinp vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15\n.ends mdac_array\n")
+    monkeypatch.setattr(body_alters, "EXTRACTED", extracted)
+    text = body_alters.include_text("ota_offset", drawn=True)
+    assert "alter @m.xdut.xota.x0.msky130_fd_pr__pfet_01v8_lvt[rbodymod]=0" in text
+    assert "alter @m.xdut.xarray.x1.msky130_fd_pr__nfet_01v8_lvt[rbodymod]=0" in text
+    assert "xdut.xota.xm1." not in text
+    assert text.count("alter @m.xdut.xota.") == 2
+
+
+def test_missing_extraction_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(body_alters, "EXTRACTED", tmp_path / "nowhere")
+    with pytest.raises(MeasurementError, match="signoff extract"):
+        body_alters.include_text("mdac", drawn=True)
 
 
 # ----------------------------------------------------------------------------
