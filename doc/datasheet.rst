@@ -100,9 +100,9 @@ The pins of the IP are listed in the following table.
 
 Every phase is derived from clk. The MDAC and the coarse flash sample on the falling edge of phi1e, about
 0.9 ns after clk rises at tt. The coarse decision is strobed by clkc, the DAC units connect when phi2d
-rises, and the residue is sampled by the fine flash on the falling edge of phi2e after clk falls. The coarse
-thermometer is registered on the falling clk edge, and the code register takes it with the fine latches on
-the next rising edge, which gives exactly one cycle of latency.
+rises, and the residue is sampled by the fine flash on the falling edge of phi2e after clk falls. The
+coarse thermometer is registered on the falling clk edge, and the code register takes it with the fine
+latches on the next rising edge, which gives exactly one cycle of latency.
 
 The fine strobe clkf waits about 24 ns (ff_cold) to 36 ns (ss_cold) after phi1 rises, so that the ladder
 taps recover from the fine samplers' connection before the fine comparators decide. The fine decision is
@@ -155,7 +155,8 @@ spread over the full scale. The transfer plot below comes from the first cut's r
 
 The results of every row, with the run that made each, are listed in the table of the README. The
 residue path and the reference are characterized by the figures below, from the ramp bench in the whole
-CI run of commit 737cb81 on the schematic, at reltol 3e-4.
+CI run of commit 6cd207f at reltol 3e-4, with the OTA and the capacitor array simulated from their
+extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -169,52 +170,101 @@ CI run of commit 737cb81 on the schematic, at reltol 3e-4.
    * - points corrected by the range overlap, of 64
      - 10
      - 14
-     - 1
-     - 10
+     - 0
+     - 8
    * - residue offset, referred to the input (LSB)
-     - 0.0000
-     - -0.0001
-     - 0.0000
-     - 0.0000
+     - -0.006
+     - -0.004
+     - -0.005
+     - -0.007
    * - residue gain error (%)
-     - -0.14
-     - 0.29
-     - -0.19
-     - -0.13
+     - -0.31
+     - 0.20
+     - -0.33
+     - -0.32
    * - worst residue error, referred to the input (LSB)
-     - 0.013
-     - 0.031
-     - 0.016
-     - 0.020
+     - 0.034
+     - 0.030
+     - 0.036
+     - 0.036
+   * - transfer gain error against the nominal 0.5 V (%)
+     - 0.32
+     - 0.28
+     - 0.27
+     - 0.38
+   * - reference at the pins against the nominal 0.5 V (%)
+     - -0.32
+     - -0.29
+     - -0.28
+     - -0.38
    * - reference current from vrefp (uA)
-     - 80.8
-     - 73.1
-     - 70.4
-     - 95.1
+     - 81.0
+     - 73.3
+     - 70.6
+     - 95.3
    * - reference input resistance, Vr over that current (kohm)
-     - 6.16
-     - 6.82
-     - 7.08
-     - 5.24
+     - 6.15
+     - 6.80
+     - 7.06
+     - 5.23
    * - power while converting, bench reference excluded (mW)
-     - 1.681
-     - 1.401
-     - 1.469
-     - 1.881
+     - 1.701
+     - 1.412
+     - 1.484
+     - 1.902
 
 The power row of the specification is stated at tt. The OTA with its bias and CMFB drew 1.525 mW there
-(operating point of the OTA alone, before the bias of commit 7eee2f1, which draws 10 uA more from vdda). The reference current flows through the bench reference's source
-resistance (10 ohm a pin in the benches), which lowers Vr at the pins. At ff_cold the ladder's low
-resistance corner draws 95 uA, and the end codes 1, 4, 251 and 254 read one LSB outward while their
-residues are within 0.02 LSB; a run of those points at reltol 1e-4 read the same codes (design notes, section 1.2). The application should drive the reference pins from a source of a few ohms
+(operating point of the OTA alone, before the bias of commit 7eee2f1, which draws 10 uA more from vdda,
+and before the output cascodes were widened, which added 0.02 mW to the converter's power). The reference
+current flows through the bench reference's source resistance (10 ohm a pin in the benches), which lowers
+Vr at the pins. At ff_cold the ladder's low resistance corner draws 95 uA, and the end codes 1 and 254
+read one LSB outward (0 and 255) in the CI run of commit 6cd207f, while their residues are within 0.04 LSB
+of their ideal against the pins; on the schematic, runs of such points at reltol 1e-4 read the same codes
+(design notes, section 1.2). The application should drive the reference pins from a source of a few ohms
 at most.
+
+The converter is ratiometric to the reference at its pins, and the ladder draws its current through the
+source that drives them. With a source resistance Rs on each pin the differential reference at the pins is
+Vr x RL / (RL + 2 Rs), where RL is the ladder's resistance seen from the pins (5.2 to 7.1 kohm over the
+corners), so the transfer's gain error against the nominal 0.5 V is about 2 Rs / RL. The ramp prints it as
+transfer_gain_error_pct. The expected figures for a few source resistances are listed below, from RL of
+the ramp bench in the CI run of commit 6cd207f (6.15 kohm at tt, 5.23 kohm at ff_cold); the 10 ohm column
+is the benches' own source and is checked by the ramp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - source resistance a pin
+     - 1 ohm
+     - 3 ohm
+     - 10 ohm
+     - 30 ohm
+   * - gain error at tt, RL 6.15 kohm (%)
+     - +0.03
+     - +0.10
+     - +0.32
+     - +0.97
+   * - gain error at ff_cold, RL 5.23 kohm (%)
+     - +0.04
+     - +0.11
+     - +0.38
+     - +1.14
+
+In the CI run of commit 6cd207f the ramp printed +0.32 % at tt and +0.38 % at ff_cold, with the reference
+at the pins 0.32 and 0.38 % low, as the table expects. A gain error of 0.39 % moves the end codes by half
+an LSB, so for a gain error within 0.1 % the reference must be driven from 2.5 ohm or less a pin. The pins
+and the ladder are kept as they are: a lower ladder resistance would multiply the error, and a higher one
+would slow the taps.
 
 8. Noise
 ========
 
 ngspice has no periodic noise analysis, so the noise of this clocked circuit is an estimate. It is the
 root sum of squares of the lines below, from .noise of the amplify phase and of the ladder, plus the
-sampled kT/C of the capacitances in the netlist (noise bench, tt, schematic, 50 fF units, CI run of commit 737cb81).
+sampled kT/C of the capacitances in the netlist, with the OTA and the capacitor array extracted (noise
+bench, tt, CI run of commit 6cd207f). The summing node weighs 1,336 fF at 27 C and 1,364 fF at 85 C in
+that netlist.
 
 .. list-table::
    :header-rows: 1
@@ -224,11 +274,11 @@ sampled kT/C of the capacitances in the netlist (noise bench, tt, schematic, 50 
      - 27 C (uV rms)
      - 85 C (uV rms)
    * - MDAC sampled kT/C, summing-node capacitance weighed in the netlist
-     - 129.9
-     - 143.4
+     - 133.1
+     - 147.0
    * - amplify phase (OTA and switches), divided by 8
-     - 43.3
-     - 47.7
+     - 43.0
+     - 47.3
    * - fine sampler kT/C, divided by 8
      - 51.2
      - 56.0
@@ -236,8 +286,8 @@ sampled kT/C of the capacitances in the netlist (noise bench, tt, schematic, 50 
      - 5.8
      - 6.4
    * - total
-     - 146.3
-     - 161.3
+     - 149.1
+     - 164.3
 
 The amplify-phase line is computed at the operating point at which the outputs' common mode sits at vcm
 (within 1.1 mV), as the CMFB holds it while converting. The StrongARM's own noise is not yet in the
@@ -248,8 +298,8 @@ estimate, and stands in the pending list.
 
 The converter's offset is set by the OTA, whose input offset reaches the converter input multiplied by
 about 1.5. The comparators' offsets are absorbed by the range overlap in the coarse flash and divided by
-the residue gain in the fine flash. The figures below come from fixed-seed mismatch at tt on the
-schematic.
+the residue gain in the fine flash. The figures below come from fixed-seed mismatch at tt, with the OTA
+and the capacitor array simulated from their extracted layouts and the comparators from their schematic.
 
 .. list-table::
    :header-rows: 1
@@ -259,28 +309,70 @@ schematic.
      - value
      - run
    * - OTA input offset, sigma of 30 samples
-     - 1.34 mV
-     - ota_offset bench, CI run of commit 737cb81 (input pair of 320 um)
+     - 1.12 mV
+     - ota_offset bench, CI run of commit 6cd207f
    * - OTA offset at the converter input, estimate (1.5 times)
-     - 2.0 mV (0.52 LSB) sigma
+     - 1.7 mV (0.43 LSB) sigma
      - from the line above
+   * - capacitor ratio Cs/Cf, 30 samples
+     - 7.992 mean, sigma 0.0054 (0.07 %)
+     - cap_ratio bench, signoff sim on commit 6cd207f
    * - converter offset in three seeds, from the sampled residue
-     - 0.99, 1.38, 2.54 mV (0.25, 0.35, 0.65 LSB)
-     - mismatch ramp, commit 0cee7f5 (input pair of 240 um, earlier bias)
+     - 0.68, 1.11, 1.45 mV (0.17, 0.28, 0.37 LSB)
+     - mismatch ramp, make mismatch-ramp on commit 6cd207f
    * - residue gain error in three seeds
-     - -0.28, -0.13, -0.27 %
-     - mismatch ramp, commit 0cee7f5
+     - -0.33, -0.32, -0.37 %
+     - mismatch ramp, make mismatch-ramp on commit 6cd207f
+   * - transfer gain error in three seeds, against the nominal 0.5 V
+     - 0.320, 0.319, 0.327 %
+     - mismatch ramp, make mismatch-ramp on commit 6cd207f
    * - fine comparator offset, sigma of 30 samples, at the comparator input
      - 3.22 mV (0.40 mV at the converter input)
-     - comparator bench, CI run of commit 737cb81
+     - comparator bench, CI run of commit 6cd207f
    * - outermost fine comparators (j = 1 and 31), sigma
      - 3.45 and 3.18 mV
-     - comparator bench, CI run of commit 737cb81
+     - comparator bench, CI run of commit 6cd207f
    * - coarse comparator offset, same cell at the converter input
      - about 3.2 mV sigma, within the 31 mV overlap
-     - comparator bench, CI run of commit 737cb81
+     - comparator bench, CI run of commit 6cd207f
 
-The mismatch ramp converted within 1 LSB in two of its three seeds, and the overlap corrected 10 to 12
-points a seed. The third seed read one point 2 LSB off. At code centres an offset above 0.5 LSB moves
-codes by one, so the application should take out the converter's offset in its digital path where
-absolute accuracy matters.
+The mismatch ramp converted within 1 LSB in each of its three seeds, and the overlap corrected 9 to 11
+points a seed. Over the seeds the offset spreads from 0.17 to 0.37 LSB and the transfer's gain error from
+0.319 to 0.327 %, nearly all of the latter the reference's loss in the bench's 10 ohm source (section 7).
+At code centres an offset above 0.5 LSB moves codes by one, so the application should take out the
+converter's offset in its digital path where absolute accuracy matters.
+
+10. Layout
+==========
+
+The MDAC core is drawn as two abutting leaves by klayout.db scripts: the OTA on the left and the capacitor
+array on the right. Both pass the kit's KLayout DRC deck and Magic's full rules with no error and match
+their schematics in LVS, and every bench simulates their extracted netlists (capacitance only). The
+comparators, the ladder, the clock generator and the parents stay schematic. The drawn leaves are listed
+below (signoff run of signoff/ota.toml and signoff/mdac_array.toml in the CI run of commit 6cd207f).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - leaf
+     - area
+     - content
+   * - ota
+     - 7,718 um2 (87.5 x 88.0 um)
+     - input pair common-centroid and interdigitated with dummies on cs, tail and sink arrays
+       common-centroid, guard rings, P and N halves mirrored about the axis
+   * - mdac_array
+     - 9,873 um2 (114.8 x 86.0 um)
+     - 36 units in one common-centroid array with Cf inside it and a ring of dummy units, per-unit
+       switch and driver slices, one substrate ground (vssa)
+
+The core takes 0.0176 mm2 against the plan's 0.02 mm2. The summing nodes carry about 40 fF of wiring each,
+off the unit plates, and the outputs 54 to 62 fF, more than the schematic's estimates of 15 and 40 fF, and
+each summing node couples about 1.7 fF to its own output side, nearly all of it the strap over Cf's own
+units, which every sampling unit matches so that the ratio holds. These stand in the pending list.
+
+.. image:: ota_layout.png
+
+.. image:: mdac_array_layout.png
+

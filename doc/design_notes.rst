@@ -81,6 +81,21 @@ The following failures were met on the OTA and the capacitor array.
        node less a pfet at about nine times their density, which holds the pair at 0.31 to 0.32 V at every
        corner. The pair went from 240 to 320 um. Loop bench: 69.9 dB at that crossing (59.8 dB before),
        74.3 dB at tt; mdac bench: 7.957 and 0.220 % there (commit 93b0023).
+   * - With the largest residue that the overlap allows (0.47 to 0.49 V in the overlap bench) the pfet
+       output cascodes XM11 and XM12 were 21.5 mV into triode at ss_hot (row output_saturation).
+     - Operating point of the output stage over the amplify phases. The high output settles at 1.04 V,
+       which leaves 0.57 V for the pfet source and cascode together. The cascodes had |Vds| 0.173 V
+       against |Vdsat| 0.192 V, while the sources XM9 and XM10 kept 89 mV spare. At ss_cold the split was
+       the other way round: the sources kept only 24 mV. The cascode gate's diode XMPC (1/4 um at 10 uA)
+       runs at about twelve times the sources' density, so the split moved with temperature by about
+       120 mV. The common-mode jump at the start of phi2 (up to 140 mV at ss_cold) was not the cause: the
+       least margin fell 60 ns into the phase, with the output settled.
+     - A replica of the source and cascode at 1.05 V, swept over corners, chose the fix: XM11 and XM12
+       from 20 to 60 um, which lowers their Vdsat, and XMPC from l = 4 to 1.5 um, which moves the split
+       toward the cascodes. XMVC follows the cascodes' density (20 to 30 um). The overlap bench now keeps
+       at least 25.9 mV at every corner on the schematic, and 26.0 mV at ss_cold and 26.6 mV at ss_hot on
+       the extracted core; the loop bench's margins and DC gain did not move (84.9 to 89.8 deg, 73.6 to
+       75.2 dB).
 
 1.2 Comparator and ladder
 -------------------------
@@ -250,6 +265,20 @@ The following failures were in the benches and the simulation set-up.
    * - failure
      - cause
      - fix
+   * - On the extracted core the loop bench stopped at ss_cold with a time step too small at vrefp,
+       1.6 us into the run, at the phi2 edge.
+     - The deck's reference reached the array through 10 ohm with nothing at the pins. With the body
+       resistances off on both drawn leaves the DAC edges at that corner then called for a time step the
+       solver could not take; with either leaf alone off, or with both left on, the same deck ran.
+     - The loop deck decouples the reference at the pins with 1 nF, as the converter benches do. It then
+       runs at ss_cold with both leaves' body resistances off (87.1 deg, CM margin 49.2 deg).
+   * - The benches named devices inside the OTA and the array (the noise bench's Cf by instance prefix,
+       the tracking bench's switch conductances, the rbodymod includes), which extraction renumbers.
+     - The extracted netlist is flat and keeps net names only.
+     - The noise bench finds Cf by the switch that joins it to the output, the tracking bench probes only
+       the schematic comparator's switches, the overlap bench finds the OTA's output stage by its nets in
+       the simulated netlist, and make build writes the includes of the decks that hold a drawn leaf from
+       the extracted netlists (scripts/body_alters.py --drawn).
    * - A loop bench took 8 minutes.
      - Every alterparam and reset expands the fine flash again (50 to 85 s each).
      - The bench changes its sources with alter, and takes about 90 s.
@@ -356,122 +385,165 @@ The following failures were in the benches and the simulation set-up.
        without the option.
      - Bypass stays off.
 
-2. Run times
-============
+1.5 Layout core
+---------------
 
-The CPU time of every bench of this revision is listed below, in seconds on one thread. The ramp,
-overlap and noise figures are the cpu_s that these command benches printed in the whole CI run of commit
-737cb81 on a fresh clone (eight cores, eight simulations at once). The mdac, loop, startup and ota_offset
-figures are the user time of `signoff sim sweeps/sweeps.toml BENCH --corner CORNER -j 1`, parse included,
-on the netlists of commit 93b0023 while seven to nine other simulations ran; the comparator, taps,
-tracking, clocks and cosim figures are those of the revision before, whose netlists those benches share.
-All figures carry some contention. Mismatch benches give the total
-of their 30 samples and run at tt only. A dash marks a corner at which the bench does not run, and n/r one
-at which no timed run of this revision was made.
+The OTA and the capacitor array are drawn by layout/ota.py and layout/mdac_array.py with klayout.db. The
+failures met while drawing them are listed below. The rule names are those of the kit's KLayout deck and of
+Magic's rules.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - psdm and nsdm spacing at the guard rings' corners and between the outer ring and a block ring.
+     - The side implants were cut short at the corners, and one block sat 0.335 um from the outer ring.
+     - Full-length implants on the ring sides, and the left column moved to x = 1.3 um.
+   * - mcon size and spacing errors.
+     - Off-grid origins rounded half-way to different 5 nm steps.
+     - Offsets are computed and snapped to the grid.
+   * - licon.8a on the 0.15 um gates (Magic).
+     - The poly head reached only 0.05 um past the contact.
+     - 0.08 um on both sides.
+   * - LVS opens on the OTA's output and on a CMFB top plate.
+     - A trunk crossed its link without a via3, and a spur stayed at its old x after the capacitors moved.
+     - The via is drawn, and routes take their positions from the placed blocks.
+   * - LVS short between cmref and vcmfb after XM11 and XM12 were widened.
+     - A metal-2 cmref route crossed the n side's vcmfb track.
+     - cmref runs on metal 2 only above the capacitor plates and drops on metal 3.
+   * - Tap enclosure by the n-well (diff/tap.10) and implant gaps (nsdm.1, psdm.1) in the array's slices.
+     - Taps ran to the slice edge, and the inset then left gaps between neighbours' implants.
+     - Taps are inset 0.2 um, and the implants span the whole slice so that neighbours merge.
+   * - capm.8 against via2 at 72 plates (Magic only).
+     - Each plate's via2 sat 0.12 um from capm as drawn.
+     - The via2 sits on a 0.33 um tab 0.19 um from capm, and the row gaps grew from 1.5 to 1.55 um.
+   * - LVS could not match the array while its driver nfets had their bodies on vssd.
+     - vssa and vssd both tap the one p-substrate, which the extractor sees as one net.
+     - The leaf has one ground for its bodies: the driver nfets' bodies are on vssa in
+       spice/mdac_array.spice, their sources stay on vssd, and only vssa taps the substrate.
+   * - The summing strap coupled 2.35 fF to Cf's own plates.
+     - Magic couples metal 4 over capm to that unit's bottom plate, 1.1 fF a unit with a 1 um strap.
+     - A 0.35 um strap, run 0.8 um past the end units: 0.83 fF on each unit, Cf's two included, so the ratio
+       holds (cap_ratio bench), but the net coupling to cfp stays at 1.64 fF against the plan's 0.15 fF
+       (open, core_net_coupling).
+   * - The OTA's inputs carried 31.75 fF of wiring each, twice the schematic's 15 fF.
+     - About 640 um of gate edge per input beside the source and drain straps, and the inp and inn tracks
+       side by side.
+     - Drains strapped on li only, metal 1 on each gate bar only at its contact, the input tracks 1.2 um
+       apart, the inputs interleaved in runs of four groups, and the tail node's columns on metal 2: 24.6
+       fF each. With the array's 15.5 fF off the plates each summing node carries about 40 fF (open,
+       core_wiring).
+
+2. Run times
+============
+
+The run times of every bench of this revision are listed below. They come from the whole CI run of commit
+6cd207f on a fresh clone, on this machine's eight cores, with the OTA and the capacitor array simulated
+from their extracted layouts. The command benches (ramp, overlap, noise) print their CPU seconds. For the
+deck benches ngspice keeps no CPU count, so the table gives each run's wall time, from its run folder's
+file times. For the first 40 minutes 12 to 13 simulations shared the eight cores (each ramp bench runs two
+ngspice parts, and one more simulation of mine ran for the first 15 minutes), so these wall times are
+upper bounds on the CPU time. Mismatch benches give the total of their 30 samples and run at tt only. A
+dash marks a corner at which the bench does not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
 
    * - bench
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
-   * - ramp (reltol 3e-4, 8 start-up conversions, one power-up, body resistances off)
-     - 4229
-     - 4345
-     - 4026
-     - 4840
-   * - overlap (reltol 1e-4, kit body resistances, 8 start-up conversions)
-     - 810
-     - 720
-     - 792
-     - 889
-   * - mdac (body resistances off)
-     - 391
-     - 365
-     - 411
-     - 746
-   * - mdac again under the planted fault
-     - about 391
-     - about 365
-     - about 411
-     - about 746
-   * - mdac at ff_cold with 1.62 V and 85 C (crossing rows)
-     - \-
-     - \-
-     - \-
-     - about 400
-   * - loop (body resistances off)
-     - 241
-     - 233
-     - 240
-     - 636
-   * - startup (body resistances off, stops after phase 16)
-     - 353
-     - 394
-     - 424
+   * - ramp, CPU s of both parts (reltol 3e-4, two parts, body resistances off)
+     - 2728
+     - 2898
+     - 2629
+     - 3266
+   * - ramp, wall minutes of the bench
+     - 35.1
+     - 37.2
+     - 34.7
+     - 40.0
+   * - overlap, CPU s (reltol 3e-4, kit body resistances)
      - 367
-   * - comparator, 30 samples (KLU, body resistances off)
-     - 518
+     - 358
+     - 348
+     - 522
+   * - noise, CPU s (27 C and 85 C, each)
+     - 64
      - \-
      - \-
      - \-
-   * - ota_offset, 30 samples (body resistances off)
-     - 812
+   * - mdac, wall minutes (ff_cold at 1.62 V and 85 C: 5.8)
+     - 7.0
+     - 6.3
+     - 7.0
+     - 12.9
+   * - loop, wall minutes
+     - 3.9
+     - 2.8
+     - 4.8
+     - 6.8
+   * - startup, wall minutes
+     - 5.2
+     - 5.0
+     - 5.1
+     - 4.5
+   * - tracking, wall minutes (kit body resistances)
+     - \-
+     - 18.2
+     - \-
+     - \-
+   * - comparator, 30 samples, wall minutes
+     - 5.6
      - \-
      - \-
      - \-
-   * - taps (KLU, body resistances off)
-     - 90
-     - 99
-     - 81
-     - 110
-   * - tracking (kit body resistances)
-     - \-
-     - 983
-     - \-
-     - \-
-   * - clocks
-     - 25
-     - 38
-     - 38
-     - 37
-   * - cosim
-     - 31
-     - 32
-     - 33
-     - 35
-   * - noise (27 C and 85 C, CMFB level by bisection)
-     - 133
+   * - ota_offset, 30 samples, wall minutes
+     - 15.8
      - \-
      - \-
      - \-
+   * - taps, wall minutes
+     - 1.0
+     - 0.9
+     - 0.9
+     - 1.3
+   * - clocks and cosim, wall minutes each
+     - 0.4, 0.5
+     - 0.5, 0.4
+     - 0.4, 0.3
+     - 0.4, 0.3
 
-By these figures the whole sign-off holds about 515 CPU minutes against the plan's 240. The four ramps
-take 291 minutes against 120 (30 a corner), and everything else about 224 against 120: the overlap bench
-54, the mdac bench with the fault's reruns and the crossing rows 71, the startup and loop benches 48,
-tracking 16, the mismatch benches 22 and the rest 13. The whole CI run took 94.8 minutes (5,686 s) on the
-eight cores of this machine with nothing else running, the ff_cold ramp alone 81 of them, so on two cores
-it cannot land within 120. Against the revision before (387 minutes, 74 minutes of CI), the ramp's reltol
-of 3e-4 adds about 105 minutes (1.65 to 1.68 times the default at tt, ss_cold and ss_hot and 1.37 at
-ff_cold, in this run), the price of ramp figures that the solver does not move (section 1.2).
+The planted circuit fault reruns the clocks bench at four corners in 21 s, and the layout fault reruns
+LVS of the array in 5 s. The drawn leaves' own configurations took 8 s of DRC, 4 s of LVS and 4 s of
+extraction each, the OTA's gain bench 36 s for its four corners and the array's ratio bench 6 s.
 
-The levers taken in this revision were, each shown on one corner to give the same figures: the body
-resistances off in every deck but tracking (mdac 564 to 380 s at tt, loop 674 to 448 s at ff_cold), KLU
-where it was faster (taps 263 to 110 s), the startup deck stopping after its last read phase, and 8
-start-up conversions in place of 12 in the ramp and overlap benches (5 % fewer Newton iterations). The
-ramp's cost sits at the clock and strobe edges: about 240 of the 370 accepted time points a conversion
-fall there, every rejected time point is a truncation-error rejection (itl4 = 30 changed nothing), and
-device evaluation is about 80 % of the analysis. Gear integration was slower, a 5 ns step bound moved
-plates by up to 2.7 mV, and device bypass moved the residue's gain. The comparators' device count is the
-lever left. ramp_run_time stays in the pending list after its third attempt.
+The whole CI run took 54.8 minutes of wall time (3,287 s) and 312 CPU minutes (18,631 s of user and 104 s
+of system time) on the eight cores. Its critical path was the ff_cold ramp bench, 40.0 minutes, which the
+sign-off followed with the tracking bench, 18.2 minutes; every other bench had finished by then. Each of
+the ff_cold ramp's two ngspice parts used about 27 CPU minutes. As one part the ff_cold ramp would run
+for about 50 minutes on one core (two parts cost about 6 % more CPU), so the two parts about halve CI's
+critical path, as the plan's section 5 intends. The ff_cold ramp bench reached the third of CI's 120
+minutes (40.0 minutes) only because its parts shared the cores with other simulations. On two cores the same 312 CPU minutes would need about 156 minutes, more than CI's 120,
+so the sign-off's cost stays above the plan's 240 CPU minutes and stays listed (ramp_run_time).
 
-The whole ramp at tt at reltol 1e-4 took 5,794 CPU s with 12 start-up conversions (commit 0cee7f5), 2.2
-times the default. The ramp points bench took 795 to 939 s a corner at reltol 3e-4 and 1,080 to 1,213 s
-at 1e-4 for six points. The sine bench (outside CI, default reltol, commit 0cee7f5) took 1,013 to 1,425 s
-a corner, and a mismatch ramp seed about 3,020 s as two halves.
+Against the run of commit 737cb81 (95 minutes, about 515 CPU minutes, the ff_cold ramp alone 81 minutes as
+one part), the changes of this revision were: the ramp as two parts, the overlap bench at reltol 3e-4 (229
+to 336 CPU s against 328 to 380 at 1e-4 in one trial run, with every code, d1 and d2 equal at every corner
+and every residue within 0.1 mV), and the planted circuit fault on the clocks bench in place of the mdac
+bench. The ramp's CPU also fell from 4,026 to 4,840 s to 2,629 to 3,266 s a corner. This run had less of
+its CPU in contention, and CPU seconds on this machine move by two times with load, so the fall is not
+credited to any one change.
+
+The ramp at tt as two parts on the schematic (commit 911a519's netlists) gave the figures of the CI run of
+commit 737cb81 as one part: 0 LSB, 1.6805 mW, 10 corrections, residue gain error -0.137 % and worst point
+0.013 LSB, reference 80.85 uA and 6.165 kohm, in 1,903 CPU s for both parts and 17.2 minutes with 8 to 10
+other simulations on the machine.
 
 3. Crossings
 ============
@@ -579,12 +651,22 @@ crossing_mdac_settling and crossing_mdac_gain, at ff_cold with that supply and t
 passives of that corner; the slow passives of the crossing stay in `make crossings`). A single run of
 commit c0ff319 gave 0.103 % and 7.959 there, in about 400 CPU s.
 
+With the OTA and the array drawn, the summing nodes carry about 40 fF of wiring each and the outputs 54 to
+62 fF, against the schematic's estimates of 15 and 40 fF that the crossing's 2 % of time-constant margin
+rested on. The mdac bench therefore ran again at ff_hot_low on the extracted leaves (signoff sim of
+sweeps/sweeps.toml, commit d6441ea): 0.198 % and 7.946, against 0.220 % and 7.957 on the schematic, so the
+crossing keeps its row. The CI run of commit 6cd207f gave 0.091 % and 7.945 at the sign-off's crossing row
+(ff_cold at 1.62 V and 85 C). The loop and startup benches were not run again at the crossings on the
+extracted leaves, and the other blocks' benches did not change.
+
 4. Mismatch ramp
 ================
 
-The transistor ramp ran with three fixed mismatch seeds at tt (`make mismatch-ramp`, netlists of commit
-0cee7f5, each seed as two halves, six simulations at once beside other runs). Its 64 points are those
-of the nominal ramp, 30 of them beside the coarse thresholds. The figures of each seed are listed below.
+The transistor ramp ran with three fixed mismatch seeds at tt (`make mismatch-ramp`) at the ramp's reltol
+of 3e-4, each seed as two parts from their own power-up, on commit 6cd207f with the OTA and the capacitor
+array simulated from their extracted layouts (eight cores, six parts at once beside two other
+simulations). Extraction draws each finger's mismatch on its own, so the seeds' offsets differ from the
+schematic's. The figures of each seed are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -595,50 +677,100 @@ of the nominal ramp, 30 of them beside the coarse thresholds. The figures of eac
      - seed 2
      - seed 3
    * - worst code error (LSB)
-     - 1
-     - 1
-     - 2
-   * - points one LSB off, of 64
-     - 10
-     - 17
-     - 43
+     - 1 (127 read 128)
+     - 1 (155 read 156)
+     - 1 (127 read 128)
    * - points corrected by the range overlap
-     - 12
-     - 10
-     - 10
+     - 11
+     - 9
+     - 9
    * - residue offset, referred to the input (LSB)
-     - 0.253
-     - 0.354
-     - 0.651
+     - 0.173
+     - 0.284
+     - 0.370
    * - residue gain error (%)
-     - -0.276
-     - -0.132
-     - -0.266
+     - -0.330
+     - -0.323
+     - -0.368
    * - worst residue error, referred to the input (LSB)
-     - 0.289
-     - 0.387
-     - 0.701
+     - 0.211
+     - 0.317
+     - 0.421
+   * - transfer gain error against the nominal 0.5 V (%)
+     - 0.320
+     - 0.319
+     - 0.327
    * - power (mW)
-     - 1.618
-     - 1.623
-     - 1.696
-   * - CPU seconds, both halves
-     - 3033
-     - 3026
-     - 3009
+     - 1.714
+     - 1.763
+     - 1.716
+   * - CPU seconds, both parts
+     - 3217
+     - 3261
+     - 3219
 
-The correction acted on 10 to 12 points a seed, each time with the coarse count one segment off, and
-every one of those points converted within 1 LSB. The residue offset (0.99, 1.38 and 2.54 mV at the input)
-is the OTA's offset carried to the input, which the plan puts at about 1.5 times the OTA's input offset
-(1.49 mV sigma from the ota_offset bench, so about 2.2 mV sigma). At code centres any offset above 0.5 LSB
-moves codes by one, which is why most of the points that read one high lie in seed 3.
+Every seed converts within 1 LSB, and every point that the overlap corrected converted within 1 LSB, so no
+miss is left to explain. The offsets are the OTA's, carried to the input.
 
-Seed 3 misses with 2 LSB at code 219, read as 221 with d1 = 13 and d2 = 21. Its residue of 138.5 mV lay
-17.3 mV below fine threshold 21 (155.8 mV at this reference), and comparator 21 fired. That is 5.4 times
-the fine comparators' offset sigma of 3.22 mV, so it is not explained by the comparator's mismatch alone.
-The seeds ran at ngspice's default reltol, which moved three fine decisions of the nominal ramp at tt
-(section 1.2), so this point may be the same numerical case. It stands in the pending list
-(mismatch_ramp).
+Before the layout, the same three seeds ran on the schematic netlists of commit 911a519, also at reltol
+3e-4 and as two parts (eight cores, six parts at once beside three to five other simulations). Their
+figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - seed 1
+     - seed 2
+     - seed 3
+   * - worst code error (LSB)
+     - 1 (107 read 108)
+     - 1 (4 read 3)
+     - 1 (4 read 5)
+   * - points corrected by the range overlap
+     - 11
+     - 9
+     - 9
+   * - residue offset, referred to the input (LSB)
+     - 0.310
+     - -0.025
+     - 0.970
+   * - residue gain error (%)
+     - -0.238
+     - -0.104
+     - -0.229
+   * - worst residue error, referred to the input (LSB)
+     - 0.343
+     - 0.066
+     - 1.016
+   * - transfer gain error against the nominal 0.5 V (%)
+     - 0.327
+     - 0.300
+     - 0.328
+   * - transfer offset (LSB)
+     - 0.312
+     - -0.026
+     - 0.972
+   * - power (mW)
+     - 1.632
+     - 1.634
+     - 1.712
+   * - CPU seconds, both parts
+     - 2060
+     - 2097
+     - 2049
+
+Every seed converts within 1 LSB, and every point that the overlap corrected converted within 1 LSB. The
+offsets are the OTA's, carried to the input at about 1.5 times its input offset. Seed 3 carries 0.97 LSB
+(3.8 mV), so most of its codes at centres read one high or one low with the noise-free ramp's exact
+centres. The transfer's gain error of 0.30 to 0.33 % is the reference's 0.32 % loss in the bench's 10 ohm
+(datasheet, section 7).
+
+The earlier run of these seeds on commit 0cee7f5, at ngspice's default reltol, read code 219 of seed 3 as
+221: comparator 21 fired with its residue 17.3 mV below threshold, 5.4 times the fine comparators' offset
+sigma. At reltol 3e-4 the same seed reads every code within 1 LSB, so that decision was the floating
+sampler plates' drift at the default reltol (section 1.2), not the comparator.
 
 5. Near-Nyquist sine
 ====================
