@@ -26,7 +26,6 @@ RESIDUE_AT = 99.5e-9      # just before the fine sampling instant
 T_MOVE     = 150e-9       # thermometer moved in the phase before the conversion that uses it
 BLOCKS     = (("xclock", "clockgen"), ("xladder", "ladder"), ("xmdac", "mdac"), ("xfine", "flash_fine"))
 AMPLIFY    = (2e-9, 99e-9)   # amplify phase after each rising clk edge, phi2 rise to the fine sampling instant
-VCM        = 0.80
 
 # OTA output stage on each side: kit model, channel length (um), the node it hangs from, the node at its
 # other end
@@ -140,7 +139,7 @@ def output_stage(folder, stage, residue, count):
         least = margin if least is None else min(least, margin)
     rtimes, positive = residue["resp"]
     negative = residue["resn"][1]
-    excursion = max(abs((p + n) / 2 - VCM) for time, p, n in zip(rtimes, positive, negative)
+    excursion = max(abs((p + n) / 2 - bench.VCM) for time, p, n in zip(rtimes, positive, negative)
                     if any(start <= time <= end for start, end in windows))
     return least, excursion
 
