@@ -545,6 +545,64 @@ commit 737cb81 as one part: 0 LSB, 1.6805 mW, 10 corrections, residue gain error
 0.013 LSB, reference 80.85 uA and 6.165 kohm, in 1,903 CPU s for both parts and 17.2 minutes with 8 to 10
 other simulations on the machine.
 
+The CPU time of the deck benches that hold a drawn leaf, and of the drawn leaves' own benches, was taken
+after the CI run by single runs of `signoff sim ... -j 1` on commit 6cd207f under /usr/bin/time (user and
+system seconds), two at a time beside the six parts of the mismatch ramp, so with eight to ten
+simulations on the eight cores. Each mdac figure covers two runs, the corner and the crossing rows' 1.62 V
+and 85 C at that corner. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - bench, CPU s
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - mdac (two runs)
+     - 596
+     - 557
+     - 575
+     - 809
+   * - loop
+     - 182
+     - 164
+     - 202
+     - 310
+   * - startup
+     - 217
+     - 233
+     - 214
+     - 231
+   * - tracking (kit body resistances)
+     - \-
+     - 1125
+     - \-
+     - \-
+   * - ota_offset, 30 samples
+     - 678
+     - \-
+     - \-
+     - \-
+   * - ota_gain (the OTA's own configuration)
+     - 18
+     - n/r
+     - 19
+     - n/r
+   * - cap_ratio (the array's own configuration)
+     - 5
+     - n/r
+     - n/r
+     - n/r
+   * - clocks (the circuit fault's bench)
+     - n/r
+     - n/r
+     - n/r
+     - 14
+
+n/r marks a corner at which no timed run was made.
+
 3. Crossings
 ============
 
