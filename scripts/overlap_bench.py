@@ -15,10 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from twostep import bench  # noqa: E402
 from twostep.codes import MeasurementError, code_centre, corrected_code, worst_error  # noqa: E402
-from twostep.netlist import body_resistance_off, mosfets_between, read_devices  # noqa: E402
+from twostep.netlist import KIT_PREFIX, body_resistance_off, mosfets_between, read_devices  # noqa: E402
 from twostep.waves import read_wrdata, value_at  # noqa: E402
-
-KIT = "sky130_fd_pr__"
 
 THRESHOLDS = (1, 8, 15)
 READ_AT    = 150e-9       # fine latches read this long after the rising edge of their own conversion
@@ -78,7 +76,7 @@ def output_devices(netlist):
             instance, nets = chosen[0]
             if reaches:
                 nodes[reaches] = nets[2] if nets[0] == nodes[hangs] else nets[0]
-            found.append((f"{output} {model} L={length:g}", f"xmdac.xota.{instance}.m{KIT}{model}"))
+            found.append((f"{output} {model} L={length:g}", f"xmdac.xota.{instance}.m{KIT_PREFIX}{model}"))
     return found
 
 

@@ -52,7 +52,7 @@ def test_core_figures_join_both_leaves():
 def test_missing_file_cell_or_value_fails(tmp_path):
     with pytest.raises(MeasurementError, match="cannot read"):
         wiring(tmp_path / "missing.spice", "ota")
-    with pytest.raises(MeasurementError, match="no subcircuit mdac_array"):
+    with pytest.raises(MeasurementError, match="subcircuit mdac_array is not in the netlist"):
         wiring(CASES / "ota.spice", "mdac_array")
     broken = tmp_path / "broken.spice"
     broken.write_text("* broken\n.subckt ota inp\nCw0 inp outp one\n.ends ota\n")

@@ -123,34 +123,40 @@ def body_resistance_off(netlists, top, prefix):
 # ----------------------------------------------------------------------------
 # Devices by their nets
 # ----------------------------------------------------------------------------
-def read_devices(paths, cell):
-    """Kit devices that subcircuit cell instantiates: (instance, nets, kit model, parameters).
-
-    Works on a schematic and on a flat extracted netlist alike, since it goes by nets, not names."""
-    devices, current, found = [], None, False
+def cell_lines(paths, cell):
+    """Logical lines of subcircuit cell, from whichever of the files defines it."""
+    lines, found = [], False
     for path in paths:
         try:
             text = Path(path).read_text()
         except OSError as error:
             raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+        inside = False
         for line in logical_lines(text):
             words = line.split()
             if words[0] == ".subckt":
-                current = words[1]
-                found = found or current == cell
+                inside = words[1] == cell
+                found = found or inside
             elif words[0] == ".ends":
-                current = None
-            elif current == cell and words[0].startswith("x"):
-                names = [word for word in words[1:] if "=" not in word and word != "params:"]
-                if names and names[-1].startswith(KIT_PREFIX):
-                    parameters = {}
-                    for word in words[1:]:
-                        if "=" in word:
-                            key, value = word.split("=", 1)
-                            parameters[key] = value
-                    devices.append((words[0], names[:-1], names[-1], parameters))
+                inside = False
+            elif inside:
+                lines.append(line)
     if not found:
         raise MeasurementError(f"subcircuit {cell} is not in the netlist")
+    return lines
+
+
+def read_devices(paths, cell):
+    """Kit devices that subcircuit cell instantiates: (instance, nets, kit model, parameters).
+
+    Works on a schematic and on a flat extracted netlist alike, since it goes by nets, not names."""
+    devices = []
+    for line in cell_lines(paths, cell):
+        words = line.split()
+        names = [word for word in words[1:] if "=" not in word and word != "params:"]
+        if words[0].startswith("x") and names and names[-1].startswith(KIT_PREFIX):
+            parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            devices.append((words[0], names[:-1], names[-1], parameters))
     return devices
 
 

@@ -2,10 +2,8 @@
 # wiring.py   wiring capacitance and couplings of extracted leaves
 # ============================================================================
 
-from pathlib import Path
-
 from twostep.codes import MeasurementError
-from twostep.netlist import logical_lines
+from twostep.netlist import cell_lines
 
 # summing node, its own output side and the other side, per leaf, by the leaf's port names
 SIDES = {
@@ -18,29 +16,19 @@ SIDES = {
 
 def wiring(path, cell):
     """{frozenset of two nets: farads} of the extracted wiring capacitors of subcircuit cell."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    found, inside, seen = {}, False, False
-    for line in logical_lines(text):
+    found = {}
+    for line in cell_lines([path], cell):
         words = line.split()
-        if words[0] == ".subckt":
-            inside = words[1] == cell
-            seen = seen or inside
-        elif words[0] == ".ends":
-            inside = False
-        elif inside and words[0].startswith("c"):
-            if len(words) < 4:
-                raise MeasurementError(f"{path}: capacitor line '{line}' has no value")
-            try:
-                value = float(words[3])
-            except ValueError:
-                raise MeasurementError(f"{path}: capacitor value '{words[3]}' is not a number") from None
-            pair = frozenset(words[1:3])
-            found[pair] = found.get(pair, 0.0) + value
-    if not seen:
-        raise MeasurementError(f"{path} holds no subcircuit {cell}")
+        if not words[0].startswith("c"):
+            continue
+        if len(words) < 4:
+            raise MeasurementError(f"{path}: capacitor line '{line}' has no value")
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise MeasurementError(f"{path}: capacitor value '{words[3]}' is not a number") from None
+        pair = frozenset(words[1:3])
+        found[pair] = found.get(pair, 0.0) + value
     if not found:
         raise MeasurementError(f"{path} holds no wiring capacitor in {cell}")
     return found
