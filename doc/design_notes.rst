@@ -587,21 +587,29 @@ and 85 C at that corner. The figures are listed below.
      - \-
    * - ota_gain (the OTA's own configuration)
      - 18
-     - n/r
+     - 21
      - 19
-     - n/r
+     - 26
    * - cap_ratio (the array's own configuration)
      - 5
-     - n/r
-     - n/r
-     - n/r
+     - 6
+     - 6
+     - 6
    * - clocks (the circuit fault's bench)
-     - n/r
-     - n/r
-     - n/r
+     - 16
+     - 17
+     - 16
      - 14
+   * - noise, 27 C and 85 C together
+     - 149
+     - \-
+     - \-
+     - \-
 
-n/r marks a corner at which no timed run was made.
+The ota_gain, cap_ratio and clocks figures at the corners not timed with the others, and the noise
+figure, come from the same kind of runs on commit 5c8b941, four at a time with nothing else running. A run of
+the overlap bench at tt on that commit gave the CI run's figures (59.1 mV of headroom, 99.1 mV of
+common-mode excursion) in 387 CPU s.
 
 3. Crossings
 ============
