@@ -17,10 +17,9 @@ mdac residue: gain, settling and reset across consecutive conversions
 * phi2d, and the residues of k = 3 and k = 6 are read 90 ns after their phi2
 * rises. k = 6 is the largest residue of a right coarse decision (0.3 LSB
 * below threshold 9) after the largest one of the other sign that the overlap
-* allows: the fine samplers still hold that previous residue when they meet
-* the residue lines again, so this pair settles farthest. The ideal residues
-* use the reference as it arrives at the DAC, since the ladder draws 78 uA
-* through the bench's 10 ohm.
+* allows, the pair that settles farthest. The ideal residues use the
+* reference as it arrives at the DAC, since the ladder draws 78 uA through the
+* bench's 10 ohm.
 
 .include ../spice/mdac.spice
 
@@ -105,7 +104,7 @@ Xladder vrefp vrefn
 + tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 vssa ladder
 Xfine outp outn
 + tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
-+ vcm phi2 phi2e phi1 clkf
++ vcm phi2 phi2d phi2db phi2e phi1 clkf
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30
 + vdda vssa vddd vssd flash_fine
 Cwresp outp vssa 20f

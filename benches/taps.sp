@@ -34,17 +34,22 @@ xladder  vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 ta
 * ----------------------------------------------------------------------------
 * clk rises at 0 and the edges are 0.5 ns. phi2e starts high, so the first
 * fine sample phase runs from the operating point. clkf rises 24 ns after
-* phi1, the clock generator's shortest wait (ff_cold).
+* phi1 and phi2d 4 ns after phi2, the clock generator's shortest waits
+* (ff_cold).
 vphi1    phi1_src  0  pulse({vddd} 0 0.55n   0.5n 0.5n 100.2n 200n)
 vphi1e   phi1e_src 0  pulse({vddd} 0 0.05n   0.5n 0.5n 100.7n 200n)
 vphi2    phi2_src  0  pulse(0 {vddd} 1.25n   0.5n 0.5n 98.8n  200n)
 vphi2e   phi2e_src 0  pulse({vddd} 0 100.05n 0.5n 0.5n 100.7n 200n)
+vphi2d   phi2d_src 0  pulse(0 {vddd} 5.25n   0.5n 0.5n 94.8n  200n)
+vphi2db  phi2db_src 0 pulse({vddd} 0 5.25n   0.5n 0.5n 94.8n  200n)
 vclkc    clkc_src  0  pulse(0 {vddd} 3.75n   0.5n 0.5n 95.8n  200n)
 vclkf    clkf_src  0  pulse(0 {vddd} 125.25n 0.5n 0.5n 74.3n  200n)
 rphi1    phi1_src  phi1   50
 rphi1e   phi1e_src phi1e  50
 rphi2    phi2_src  phi2   50
 rphi2e   phi2e_src phi2e  50
+rphi2d   phi2d_src phi2d  50
+rphi2db  phi2db_src phi2db 50
 rclkc    clkc_src  clkc   50
 rclkf    clkf_src  clkf   50
 
@@ -74,7 +79,7 @@ xcoarse  vinp vinn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap1
 xfine    resp resn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
 + tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24
 + tap25 tap26 tap27 tap28 tap29 tap30 tap31
-+ bias phi2 phi2e phi1 clkf
++ bias phi2 phi2d phi2db phi2e phi1 clkf
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 vdda vssa vddd vssd flash_fine
 

@@ -115,7 +115,7 @@ vdw  kit_dw 0 {{sw_cap_mim_dw*1e6}}
 xarray vinp vinn vrefp vrefn vcm vcmi {therm} phi1 phi1b phi1e phi1eb phi2 phi2b phi2d phi2db sump sumn outp outn vdda 0 vddd 0 mdac_array
 xota sumn sump outp outn vcm vcmi ibias phi1 phi1b phi2 phi2b vdda 0 ota
 xladder vrefp vrefn {taps} 0 ladder
-xfine outp outn {taps} vcm phi2 phi2e phi1 clkf {fine} vdda 0 vddd 0 flash_fine
+xfine outp outn {taps} vcm phi2 phi2d phi2db phi2e phi1 clkf {fine} vdda 0 vddd 0 flash_fine
 
 * The summing nodes float in the amplify phase; these noiseless resistors give them a DC point only.
 * Each feedback resistor runs from an output to the summing node of its own Cf (outp to sump), so the

@@ -2,7 +2,7 @@
 * flash_fine.spice   5-bit fine flash of 31 sampled comparators
 * ============================================================================
 
-.subckt flash_fine resp resn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 bias phi2 phi2e phi1 clkf
+.subckt flash_fine resp resn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 bias phi2 phi2d phi2db phi2e phi1 clkf
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 vdda vssa vddd vssd
 
 * ----------------------------------------------------------------------------
@@ -17,6 +17,19 @@ xsamplen sampleb  phi2e  vssd vssd sky130_fd_pr__nfet_01v8 w=13.7 l=0.15 ad=3.97
 xsamplep sampleb  phi2e  vddd vddd sky130_fd_pr__pfet_01v8 w=27.4 l=0.15 ad=7.95 as=7.95 pd=55.38 ps=55.38
 xcompn   compareb phi1   vssd vssd sky130_fd_pr__nfet_01v8 w=21   l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58
 xcompp   compareb phi1   vddd vddd sky130_fd_pr__pfet_01v8 w=42   l=0.15 ad=12.2 as=12.2 pd=84.58 ps=84.58
+
+* ----------------------------------------------------------------------------
+* Residue lines shorted until the DAC connects
+* ----------------------------------------------------------------------------
+* The samplers come out of phi1 still holding the previous residue and meet
+* the residue lines again when phi2 rises. The lines stay shorted until phi2d,
+* so that charge cancels between the two sides before the DAC connects, and
+* each amplify phase settles from zero as the residue amplifier's own phi1
+* short intends. Each side of the series pairs is that short's size.
+xshortn1 resp     phi2     shortn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xshortn2 shortn   phi2db   resn   vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xshortp1 resp     trackb   shortp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshortp2 shortp   phi2d    resn   vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Comparators

@@ -44,7 +44,7 @@ def test_overlap_cases_sit_one_segment_off_either_side():
 def test_overlap_deck_turns_every_body_resistance_off(environment):
     text = overlap_deck(environment, body_resistance=False)
     alters = [line for line in text.splitlines() if line.startswith("alter @m.")]
-    assert len(alters) == 1794
+    assert len(alters) == 1798
     assert len(set(alters)) == len(alters)
     for instance, _ in overlap_bench.BLOCKS:
         assert any(line.startswith(f"alter @m.{instance}.") for line in alters)
