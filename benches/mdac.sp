@@ -115,6 +115,13 @@ Cwresn outn vssa 20f
 * ----------------------------------------------------------------------------
 .csparam half = 'vddd/2'
 
+* The default reltol of 1e-3 reads the swing's error up to 4 % low, and 1e-4
+* costs the bench more than twice its CPU. Rows at the four corners keep the
+* default, where the error stays far below the limit; the crossing row of
+* sweeps/sweeps.toml sets accurate = 1 for 1e-4.
+.param accurate = 0
+.csparam tight = 'accurate'
+
 * ----------------------------------------------------------------------------
 * Solver and body resistances
 * ----------------------------------------------------------------------------
@@ -126,9 +133,9 @@ Cwresn outn vssa 20f
 .include ../build/rbody/mdac.inc
 
 .control
-* Settling errors of a few tenths of a millivolt need reltol below the
-* default 1e-3, which read the k = 6 error 4 % low.
-option noinit reltol=1e-4
+if tight > 0
+  option noinit reltol=1e-4
+end
 save v(outp) v(outn) v(vrefp) v(vrefn) v(phi2) v(vcm)
 tran 0.2n 3100n 0 1n
 let residue = v(outp) - v(outn)
