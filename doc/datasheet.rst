@@ -100,9 +100,11 @@ The pins of the IP are listed in the following table.
 
 Every phase is derived from clk. The MDAC and the coarse flash sample on the falling edge of phi1e, about
 0.9 ns after clk rises at tt. The coarse decision is strobed by clkc, the DAC units connect when phi2d
-rises, and the residue is sampled by the fine flash on the falling edge of phi2e after clk falls. The
-coarse thermometer is registered on the falling clk edge, and the code register takes it with the fine
-latches on the next rising edge, which gives exactly one cycle of latency.
+rises, and the residue is sampled by the fine flash on the falling edge of phi2e after clk falls. From
+phi2 until phi2d the fine flash shorts the residue lines, so that the charge its samplers kept from the
+previous residue cancels between the two sides before the DAC connects. The coarse thermometer is
+registered on the falling clk edge, and the code register takes it with the fine latches on the next
+rising edge, which gives exactly one cycle of latency.
 
 The fine strobe clkf waits about 24 ns (ff_cold) to 36 ns (ss_cold) after phi1 rises, so that the ladder
 taps recover from the fine samplers' connection before the fine comparators decide. The fine decision is

@@ -96,6 +96,17 @@ The following failures were met on the OTA and the capacitor array.
        at least 25.9 mV at every corner on the schematic, and 26.0 mV at ss_cold and 26.6 mV at ss_hot on
        the extracted core; the loop bench's margins and DC gain did not move (84.9 to 89.8 deg, 73.6 to
        75.2 dB).
+   * - At ff, 1.62 V, 85 C with slow passives (ff_hot_low) a residue of +0.24 V that followed one of
+       -0.44 V (a coarse code one off) settled to 0.252 % at 90 ns against 0.25 % (mdac bench, extracted
+       core, reltol 1e-4). The 14-to-1 step read 0.195 % there.
+     - Waveforms of the swing: when phi2 rose the residue jumped to -0.127 V, and the DAC connected with
+       it at -0.085 V, against +0.026 V in the step case. The loop's time constant was 13.0 ns in both,
+       so the loop was as fast as designed. The fine samplers keep their charge through phi1 and met the
+       residue lines again at phi2 holding the previous residue, 1.4 pF a side.
+     - The fine flash shorts the residue lines from phi2 until phi2d with a series pair of each polarity,
+       so that charge cancels between the sides before the DAC connects. The swing settles to 0.217 %
+       and the step to 0.188 % at ff_hot_low. Two resets of the samplers' plates in phi1 met the row but
+       cost the ramp 15 to 26 % more Newton iterations (section 3.1).
 
 1.2 Comparator and ladder
 -------------------------
@@ -285,6 +296,20 @@ The following failures were in the benches and the simulation set-up.
    * - A measure on v(a,b) failed inside .control.
      - ngspice does not evaluate a node difference there.
      - The difference is formed with let and measured as a vector.
+   * - The mdac bench read the swing of +0.24 V after -0.44 V at 0.2425 % at ff_hot_low, below the row,
+       where tighter settings read 0.252 %.
+     - The settling error is a few tenths of a millivolt, and the default reltol of 1e-3 reads it 4 % low
+       (3e-4 read 0.2493 % with a 1 ns step and 0.2512 % with 0.5 ns).
+     - The mdac bench's crossing row at ff_hot_low runs at reltol 1e-4 (parameter accurate). Its rows at
+       the four corners keep the default: at 1e-4 the bench took more than twice the CPU, and at ff_cold,
+       in a CI run with twelve simulations on eight cores, it ended without a result after 66 minutes.
+   * - After the fine flash took phi2d and phi2db, the CI run of commit e95df76 failed the converter's
+       sign-off; the part of its output on record shows only the make error after the drawn leaves.
+     - The overlap bench's script writes its own deck and still gave the fine flash the old port list,
+       and ngspice stops on an instance with too few nodes ("Too few parameters for subcircuit type").
+     - The script passes phi2d and phi2db. tests/test_benches.py checks the node count of every
+       subcircuit instance in the bench decks and in the overlap and noise decks against its ports; it
+       fails on the old script. The overlap bench at tt then gave 0 LSB and 61.6 mV of headroom.
    * - The amplify-phase noise at 27 C was twice that at 85 C.
      - The noiseless 1 Tohm resistors that give the floating summing nodes a DC point turned junction
        leakage into volts, and the outputs railed at 27 C.
@@ -724,6 +749,61 @@ sweeps/sweeps.toml, commit d6441ea): 0.198 % and 7.946, against 0.220 % and 7.95
 crossing keeps its row. The CI run of commit 6cd207f gave 0.091 % and 7.945 at the sign-off's crossing row
 (ff_cold at 1.62 V and 85 C). The loop and startup benches were not run again at the crossings on the
 extracted leaves, and the other blocks' benches did not change.
+
+3.1 Residue swing at ff_hot_low
+-------------------------------
+
+The mdac bench's settling figure is the worse of two cases: the thermometer's step from 14 ones to 1,
+and the largest residue of a right coarse decision, +0.24 V (input 0.3 LSB below threshold 9), right after
+the largest one of the other sign that the overlap allows, -0.44 V (input +38.75 mV with a coarse code of
+nine ones). At ff_hot_low the swing read 0.252 % against 0.25 % before the fix, and the row
+crossing_swing_settling of sweeps/sweeps.toml keeps this case at that crossing. The runs below are single
+`signoff sim` runs of the mdac bench at ff_hot_low on the extracted core at reltol 1e-4 with a 1 ns step
+(0.5 ns where marked), on this machine's eight cores with up to eight simulations at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 40
+
+   * - circuit
+     - swing (%)
+     - step (%)
+     - effect on other rows, and verdict
+   * - before the fix (commit 411f6e7's netlists)
+     - 0.252
+     - 0.195
+     - the miss
+   * - attempt 1: the fine strobe ends after a wait, and a phi2e pulse then returns the fine samplers'
+       comparator-side plates to the bias while their other plates sit on the taps
+     - 0.222 (0.5 ns)
+     - 0.185
+     - coarse tap error 1.16 to 1.81 mV and fine tap error 1.08 to 1.77 mV over the corners (taps bench),
+       but the whole tt ramp took 331,590 Newton iterations against 262,591 (26 % more), so it was left out.
+       Its first form held the plates at the bias until clk rose, and the StrongARMs' reset then kicked
+       the taps through the floating plates: 3.0 mV at the coarse strobe at ff_cold.
+   * - attempt 2: the same reset held from a wait after the fine strobe through phi2
+     - 0.222
+     - 0.185
+     - the whole tt ramp took 301,647 iterations (15 % more), so it was left out. It would also have
+       needed the fine samplers' top-plate phase to overlap phi1.
+   * - attempt 3, kept: the fine flash shorts the residue lines from phi2 until phi2d
+     - 0.217
+     - 0.188
+     - four ramp points at tt took 37,596 iterations against 38,103, and the taps and noise benches at tt
+       gave the figures of the commit before
+
+The waveforms of the swing before the fix showed the cause. When phi2 rose, the residue jumped from zero
+to -0.127 V within 2 ns, and it still stood at -0.085 V when the DAC connected at phi2d, against +0.026 V
+for the step case, while the time constant after phi2d was 13.0 ns in both cases. The fine samplers
+sample on phi2e and then keep their charge through phi1, so they met the residue lines at phi2 holding the
+previous residue, and 1.4 pF a side pulled the output toward it. With the lines shorted until phi2d, the
+residue stands at about -7 mV when the DAC connects. On the schematic (estimated wire loads) the same
+short took the swing from 0.195 to 0.171 % and the step from 0.210 to 0.190 % at ff_hot_low.
+
+Each reset of the fine samplers in phi1 met the row, but each added events to every conversion: the
+plates' return moves 62 plates and kicks the taps and the bias in the middle of phi1. The ramp's CPU is a
+listed miss (ramp_run_time), so both were left out. The short uses the existing phi2 and phi2d edges and
+adds four devices.
 
 4. Mismatch ramp
 ================

@@ -97,7 +97,7 @@ xladder vrefp vrefn {taps} 0 ladder
 xmdac vinp vinn vrefp vrefn vcm vcm ibias
 + {therm}
 + phi1 phi1b phi1e phi1eb phi2 phi2b phi2d phi2db resp resn vdda 0 vddd 0 mdac
-xfine resp resn {taps} vcm phi2 phi2e phi1 clkf
+xfine resp resn {taps} vcm phi2 phi2d phi2db phi2e phi1 clkf
 + {fine}
 + vdda 0 vddd 0 flash_fine
 

@@ -15,8 +15,10 @@ import noise_bench  # noqa: E402
 import overlap_bench  # noqa: E402
 from twostep import bench  # noqa: E402
 from twostep.codes import MeasurementError  # noqa: E402
+from twostep.netlist import port_mismatches  # noqa: E402
 
 CELLS = ["comparator", "ladder", "ota", "mdac_array", "clockgen"]
+LIBRARIES = sorted((ROOT / "spice").glob("*.spice"))
 
 
 @pytest.fixture
@@ -74,6 +76,32 @@ def test_overlap_deck_without_a_block_fails(environment):
     with pytest.raises(MeasurementError, match="clockgen is not in the netlist"):
         overlap_deck(environment, body_resistance=False)
 
+
+
+# ----------------------------------------------------------------------------
+# Port counts of the subcircuit instances in every deck
+# ----------------------------------------------------------------------------
+def body(deck_text):
+    """A deck without its title line, which ngspice never reads as a device."""
+    return deck_text.split("\n", 1)[1]
+
+
+@pytest.mark.parametrize("deck", sorted((ROOT / "benches").glob("*.sp")), ids=lambda path: path.name)
+def test_bench_deck_gives_every_subcircuit_its_ports(deck):
+    assert port_mismatches(body(deck.read_text()), LIBRARIES) == []
+
+
+def test_overlap_deck_gives_every_subcircuit_its_ports(environment):
+    assert port_mismatches(body(overlap_deck(environment)), LIBRARIES) == []
+
+
+def test_noise_deck_gives_every_subcircuit_its_ports(environment):
+    assert port_mismatches(body(noise_bench.deck(environment)), LIBRARIES) == []
+
+
+def test_instance_short_of_a_port_is_found():
+    text = ".subckt pair a b c\nr1 a b 1\nr2 b c 1\n.ends\nx1 n1 n2 pair\nx2 n1 n2 n3 pair\n"
+    assert port_mismatches(text) == [("x1", "pair", 2, 3)]
 
 # ----------------------------------------------------------------------------
 # Ramp bench arguments

@@ -120,6 +120,42 @@ def body_resistance_off(netlists, top, prefix):
     return [f"alter @m.{path}[rbodymod]=0" for path in paths]
 
 
+
+def _names(words):
+    """Node and subcircuit names of an instance or .subckt line: the words before any parameter."""
+    names = []
+    for word in words:
+        if "=" in word or word == "params:":
+            break
+        names.append(word)
+    return names
+
+
+def port_mismatches(text, libraries=()):
+    """(instance, subcircuit, nodes given, ports) of every instance of a subcircuit that text or the
+    libraries define, in text or in those subcircuits, whose node count differs from the ports."""
+    lines = logical_lines(text)
+    for path in libraries:
+        try:
+            lines += logical_lines(Path(path).read_text())
+        except OSError as error:
+            raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    ports = {}
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            ports[words[1]] = len(_names(words[2:]))
+    wrong, control = [], False
+    for line in lines:
+        words = line.split()
+        if words[0] in (".control", ".endc"):
+            control = words[0] == ".control"
+        elif words[0].startswith("x") and not control:
+            names = _names(words[1:])
+            if names and names[-1] in ports and len(names) - 1 != ports[names[-1]]:
+                wrong.append((words[0], names[-1], len(names) - 1, ports[names[-1]]))
+    return wrong
+
 # ----------------------------------------------------------------------------
 # Devices by their nets
 # ----------------------------------------------------------------------------
