@@ -75,7 +75,8 @@ The pins of the IP are listed in the following table.
      - description
    * - vinp, vinn
      - in
-     - 1 V p-p differential input around vcm
+     - 1 V p-p differential input around vcm. The conversion that follows an input beyond +-0.5 V can
+       be in error by more than 1 LSB, so the application should discard it.
    * - vrefp, vrefn, vcm
      - in
      - bench reference, 1.05 V, 0.55 V and 0.80 V
@@ -219,11 +220,12 @@ The power row of the specification is stated at tt. The OTA with its bias and CM
 (operating point of the OTA alone, before the bias of commit 7eee2f1, which draws 10 uA more from vdda,
 and before the output cascodes were widened, which added 0.02 mW to the converter's power). The reference
 current flows through the bench reference's source resistance (10 ohm a pin in the benches), which lowers
-Vr at the pins. At ff_cold the ladder's low resistance corner draws 95 uA, and the end codes 1 and 254
-read one LSB outward (0 and 255) in the CI run of commit 6cd207f, while their residues are within 0.04 LSB
-of their ideal against the pins; on the schematic, runs of such points at reltol 1e-4 read the same codes
-(design notes, section 1.2). The application should drive the reference pins from a source of a few ohms
-at most.
+Vr at the pins. At every corner the reference's loss moves inputs near a code edge one code outward,
+most at ff_cold, where the ladder's low resistance corner draws 95 uA: there the end codes 1 and 254 read
+0 and 255 in the CI run of commit 6cd207f, while their residues are within 0.04 LSB of their ideal against
+the pins; on the schematic, runs of such points at reltol 1e-4 read the same codes (design notes, section
+1.2). The ramp's inputs sit at code centres, where it reads 0 LSB at tt, ss_cold and ss_hot. The
+application should drive the reference pins from a source of a few ohms at most.
 
 The converter is ratiometric to the reference at its pins, and the ladder draws its current through the
 source that drives them. With a source resistance Rs on each pin the differential reference at the pins is

@@ -34,8 +34,8 @@ off; that run ended in `SIGNOFF OPEN` for the converter and `SIGNOFF PASS` for b
 
 | row | limit | worst figure | margin | status | run |
 |---|---|---|---|---|---|
-| ramp_typical: 64-point ramp, worst code error | at most 1 LSB | 0 LSB | 1 LSB | met | ci, tt |
-| ramp: the same at every corner | at most 1 LSB | 1 LSB | 0 | met (0 LSB at tt, ss_cold and ss_hot) | ci, ff_cold (end code 1 read 0) |
+| ramp_typical: 64-point ramp, worst code error | at most 1 LSB | 0 LSB at the code centres | 1 LSB | met | ci, tt |
+| ramp: the same at every corner | at most 1 LSB | 1 LSB | 0 | met (0 LSB at the code centres at tt, ss_cold and ss_hot) | ci, ff_cold (end code 1 read 0) |
 | power while converting, bench reference excluded | at most 2 mW | 1.701 mW | 0.299 mW | met | ci, tt |
 | model_agreement | at most 1 LSB | not built | | pending | the real-number model does not exist yet |
 | mdac_gain: closed-loop residue gain, extracted MDAC | 7.92 to 8.08 | 7.963 | 0.043 | met | ci, ff_cold |
