@@ -158,7 +158,7 @@ spread over the full scale. The transfer plot below comes from the first cut's r
 
 The results of every row, with the run that made each, are listed in the table of the README. The
 residue path and the reference are characterized by the figures below, from the ramp bench in the whole
-CI run of commit 6cd207f at reltol 3e-4, with the OTA and the capacitor array simulated from their
+CI run of commit cecbc93 at reltol 3e-4, with the OTA and the capacitor array simulated from their
 extracted layouts.
 
 .. list-table::
@@ -176,20 +176,20 @@ extracted layouts.
      - 0
      - 8
    * - residue offset, referred to the input (LSB)
-     - -0.006
      - -0.004
-     - -0.005
-     - -0.007
+     - -0.004
+     - -0.004
+     - -0.006
    * - residue gain error (%)
      - -0.31
      - 0.20
      - -0.33
      - -0.32
    * - worst residue error, referred to the input (LSB)
-     - 0.034
-     - 0.030
-     - 0.036
-     - 0.036
+     - 0.033
+     - 0.029
+     - 0.035
+     - 0.035
    * - transfer gain error against the nominal 0.5 V (%)
      - 0.32
      - 0.28
@@ -211,10 +211,18 @@ extracted layouts.
      - 7.06
      - 5.23
    * - power while converting, bench reference excluded (mW)
-     - 1.701
-     - 1.412
-     - 1.484
-     - 1.902
+     - 1.702
+     - 1.413
+     - 1.485
+     - 1.903
+
+The residue settles 90 ns into the amplify phase to 0.003, 0.006, 0.087 and 0.010 % of its final value at
+tt, ss_cold, ss_hot and ff_cold, against the specification's 0.25 %, for a residue of +0.24 V right after
+one of -0.44 V, the largest swing that the range overlap allows (mdac bench, CI run of commit cecbc93,
+extracted OTA and array). The thermometer's step from 14 ones to 1 settles to at most 0.073 % (ss_hot),
+and the closed-loop gain is 7.963 to 7.972. At ff, 1.62 V and 85 C the same swing settles to 0.098 % with
+the passives of ff_cold (same run) and to 0.217 % with the slow passives of that crossing (mdac bench at
+reltol 1e-4, signoff sim of sweeps/sweeps.toml on commit e95df76).
 
 The power row of the specification is stated at tt. The OTA with its bias and CMFB drew 1.525 mW there
 (operating point of the OTA alone, before the bias of commit 7eee2f1, which draws 10 uA more from vdda,
@@ -222,7 +230,7 @@ and before the output cascodes were widened, which added 0.02 mW to the converte
 current flows through the bench reference's source resistance (10 ohm a pin in the benches), which lowers
 Vr at the pins. At every corner the reference's loss moves inputs near a code edge one code outward,
 most at ff_cold, where the ladder's low resistance corner draws 95 uA: there the end codes 1 and 254 read
-0 and 255 in the CI run of commit 6cd207f, while their residues are within 0.04 LSB of their ideal against
+0 and 255 in the CI run of commit cecbc93, while their residues are within 0.04 LSB of their ideal against
 the pins; on the schematic, runs of such points at reltol 1e-4 read the same codes (design notes, section
 1.2). The ramp's inputs sit at code centres, where it reads 0 LSB at tt, ss_cold and ss_hot. The
 application should drive the reference pins from a source of a few ohms at most.
@@ -232,7 +240,7 @@ source that drives them. With a source resistance Rs on each pin the differentia
 Vr x RL / (RL + 2 Rs), where RL is the ladder's resistance seen from the pins (5.2 to 7.1 kohm over the
 corners), so the transfer's gain error against the nominal 0.5 V is about 2 Rs / RL. The ramp prints it as
 transfer_gain_error_pct. The expected figures for a few source resistances are listed below, from RL of
-the ramp bench in the CI run of commit 6cd207f (6.15 kohm at tt, 5.23 kohm at ff_cold); the 10 ohm column
+the ramp bench in the CI run of commit cecbc93 (6.15 kohm at tt, 5.23 kohm at ff_cold); the 10 ohm column
 is the benches' own source and is checked by the ramp.
 
 .. list-table::
@@ -255,7 +263,7 @@ is the benches' own source and is checked by the ramp.
      - +0.38
      - +1.14
 
-In the CI run of commit 6cd207f the ramp printed +0.32 % at tt and +0.38 % at ff_cold, with the reference
+In the CI run of commit cecbc93 the ramp printed +0.32 % at tt and +0.38 % at ff_cold, with the reference
 at the pins 0.32 and 0.38 % low, as the table expects. A gain error of 0.39 % moves the end codes by half
 an LSB, so for a gain error within 0.1 % the reference must be driven from 2.5 ohm or less a pin. The pins
 and the ladder are kept as they are: a lower ladder resistance would multiply the error, and a higher one
@@ -267,7 +275,7 @@ would slow the taps.
 ngspice has no periodic noise analysis, so the noise of this clocked circuit is an estimate. It is the
 root sum of squares of the lines below, from .noise of the amplify phase and of the ladder, plus the
 sampled kT/C of the capacitances in the netlist, with the OTA and the capacitor array extracted (noise
-bench, tt, CI run of commit 6cd207f). The summing node weighs 1,336 fF at 27 C and 1,364 fF at 85 C in
+bench, tt, CI run of commit cecbc93). The summing node weighs 1,336 fF at 27 C and 1,364 fF at 85 C in
 that netlist.
 
 .. list-table::
@@ -281,8 +289,8 @@ that netlist.
      - 133.1
      - 147.0
    * - amplify phase (OTA and switches), divided by 8
-     - 43.0
-     - 47.3
+     - 42.9
+     - 47.2
    * - fine sampler kT/C, divided by 8
      - 51.2
      - 56.0
@@ -314,7 +322,7 @@ and the capacitor array simulated from their extracted layouts and the comparato
      - run
    * - OTA input offset, sigma of 30 samples
      - 1.12 mV
-     - ota_offset bench, CI run of commit 6cd207f
+     - ota_offset bench, CI run of commit cecbc93
    * - OTA offset at the converter input, estimate (1.5 times)
      - 1.7 mV (0.43 LSB) sigma
      - from the line above
@@ -332,13 +340,13 @@ and the capacitor array simulated from their extracted layouts and the comparato
      - mismatch ramp, make mismatch-ramp on commit 6cd207f
    * - fine comparator offset, sigma of 30 samples, at the comparator input
      - 3.22 mV (0.40 mV at the converter input)
-     - comparator bench, CI run of commit 6cd207f
+     - comparator bench, CI run of commit cecbc93
    * - outermost fine comparators (j = 1 and 31), sigma
      - 3.45 and 3.18 mV
-     - comparator bench, CI run of commit 6cd207f
+     - comparator bench, CI run of commit cecbc93
    * - coarse comparator offset, same cell at the converter input
      - about 3.2 mV sigma, within the 31 mV overlap
-     - comparator bench, CI run of commit 6cd207f
+     - comparator bench, CI run of commit cecbc93
 
 The mismatch ramp converted within 1 LSB in each of its three seeds, and the overlap corrected 9 to 11
 points a seed. Over the seeds the offset spreads from 0.17 to 0.37 LSB and the transfer's gain error from
@@ -353,7 +361,7 @@ The MDAC core is drawn as two abutting leaves by klayout.db scripts: the OTA on 
 array on the right. Both pass the kit's KLayout DRC deck and Magic's full rules with no error and match
 their schematics in LVS, and every bench simulates their extracted netlists (capacitance only). The
 comparators, the ladder, the clock generator and the parents stay schematic. The drawn leaves are listed
-below (signoff run of signoff/ota.toml and signoff/mdac_array.toml in the CI run of commit 6cd207f).
+below (signoff run of signoff/ota.toml and signoff/mdac_array.toml in the CI run of commit cecbc93).
 
 .. list-table::
    :header-rows: 1

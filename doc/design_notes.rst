@@ -466,13 +466,13 @@ Magic's rules.
 ============
 
 The run times of every bench of this revision are listed below. They come from the whole CI run of commit
-6cd207f on a fresh clone, on this machine's eight cores, with the OTA and the capacitor array simulated
-from their extracted layouts. The command benches (ramp, overlap, noise) print their CPU seconds. For the
-deck benches ngspice keeps no CPU count, so the table gives each run's wall time, from its run folder's
-file times. For the first 40 minutes 12 to 13 simulations shared the eight cores (each ramp bench runs two
-ngspice parts, and one more simulation of mine ran for the first 15 minutes), so these wall times are
-upper bounds on the CPU time. Mismatch benches give the total of their 30 samples and run at tt only. A
-dash marks a corner at which the bench does not run.
+cecbc93 on a fresh clone, on this machine's eight cores, with the OTA and the capacitor array simulated
+from their extracted layouts and nothing else running. The command benches (ramp, overlap, noise) print
+their CPU seconds. For the deck benches ngspice keeps no CPU count, so the table gives each run's wall
+time, from its run folder's file times. For the first 60 minutes 12 to 13 simulations shared the eight
+cores (each ramp bench runs two ngspice parts), so these wall times are upper bounds on the CPU time.
+Mismatch benches give the total of the wall times of their 30 samples and run at tt only. A dash marks a
+corner at which the bench does not run.
 
 .. list-table::
    :header-rows: 1
@@ -484,91 +484,93 @@ dash marks a corner at which the bench does not run.
      - ss_hot
      - ff_cold
    * - ramp, CPU s of both parts (reltol 3e-4, two parts, body resistances off)
-     - 2728
-     - 2898
-     - 2629
-     - 3266
+     - 5337
+     - 5475
+     - 5096
+     - 6152
+   * - ramp, Newton iterations of both parts
+     - 264,132
+     - 273,848
+     - 250,676
+     - 315,116
    * - ramp, wall minutes of the bench
-     - 35.1
-     - 37.2
-     - 34.7
-     - 40.0
+     - 67.0
+     - 68.8
+     - 65.3
+     - 75.8
    * - overlap, CPU s (reltol 3e-4, kit body resistances)
-     - 367
-     - 358
-     - 348
-     - 522
-   * - noise, CPU s (27 C and 85 C, each)
-     - 64
+     - 776
+     - 682
+     - 709
+     - 1033
+   * - noise, CPU s (27 C and 85 C)
+     - 129, 190
      - \-
      - \-
      - \-
-   * - mdac, wall minutes (ff_cold at 1.62 V and 85 C: 5.8)
-     - 7.0
-     - 6.3
-     - 7.0
-     - 12.9
+   * - mdac, wall minutes (ff_cold at 1.62 V and 85 C: 12.0)
+     - 16.4
+     - 15.7
+     - 14.4
+     - 30.2
    * - loop, wall minutes
-     - 3.9
-     - 2.8
-     - 4.8
+     - 6.2
      - 6.8
+     - 9.3
+     - 16.6
    * - startup, wall minutes
-     - 5.2
-     - 5.0
-     - 5.1
-     - 4.5
+     - 10.5
+     - 11.1
+     - 10.9
+     - 11.3
    * - tracking, wall minutes (kit body resistances)
      - \-
-     - 18.2
+     - 28.2
      - \-
      - \-
    * - comparator, 30 samples, wall minutes
-     - 5.6
+     - 15.7
      - \-
      - \-
      - \-
    * - ota_offset, 30 samples, wall minutes
-     - 15.8
+     - 28.9
      - \-
      - \-
      - \-
    * - taps, wall minutes
-     - 1.0
-     - 0.9
-     - 0.9
-     - 1.3
+     - 1.7
+     - 1.9
+     - 1.5
+     - 2.0
    * - clocks and cosim, wall minutes each
-     - 0.4, 0.5
-     - 0.5, 0.4
-     - 0.4, 0.3
-     - 0.4, 0.3
+     - 0.8, 0.8
+     - 0.6, 0.7
+     - 0.8, 0.6
+     - 0.6, 0.9
 
-The planted circuit fault reruns the clocks bench at four corners in 21 s, and the layout fault reruns
-LVS of the array in 5 s. The drawn leaves' own configurations took 8 s of DRC, 4 s of LVS and 4 s of
-extraction each, the OTA's gain bench 36 s for its four corners and the array's ratio bench 6 s.
+The planted circuit fault reruns the clocks bench at four corners in 38 s, and the layout fault reruns
+LVS of the array in 4 s. The drawn leaves' own configurations took 8 and 12 s of DRC, 4 s of LVS and 4 s of
+extraction each, the OTA's gain bench 41 s for its four corners and the array's ratio bench 6 s.
 
-The whole CI run took 54.8 minutes of wall time (3,287 s) and 312 CPU minutes (18,631 s of user and 104 s
-of system time) on the eight cores. Its critical path was the ff_cold ramp bench, 40.0 minutes, which the
-sign-off followed with the tracking bench, 18.2 minutes; every other bench had finished by then. Each of
-the ff_cold ramp's two ngspice parts used about 27 CPU minutes. As one part the ff_cold ramp would run
-for about 50 minutes on one core (two parts cost about 6 % more CPU), so the two parts about halve CI's
-critical path, as the plan's section 5 intends. The ff_cold ramp bench reached the third of CI's 120
-minutes (40.0 minutes) only because its parts shared the cores with other simulations. On two cores the same 312 CPU minutes would need about 156 minutes, more than CI's 120,
-so the sign-off's cost stays above the plan's 240 CPU minutes and stays listed (ramp_run_time).
+The whole CI run took 101.9 minutes of wall time (6,115 s) and 623 CPU minutes (37,193 s of user and 175 s
+of system time) on the eight cores, and exited 0. Its longest process was the ff_cold ramp bench, 75.8
+minutes, each of whose two ngspice parts used about 51 CPU minutes. The sign-off started the tracking bench
+only when a slot came free, 72.1 minutes in, and its 28.2 minutes made the critical path; every other bench
+had finished by then. On two cores the same 623 CPU minutes would need more than five hours, so the
+sign-off's cost stays above the plan's 240 CPU minutes and stays listed (ramp_run_time).
 
-Against the run of commit 737cb81 (95 minutes, about 515 CPU minutes, the ff_cold ramp alone 81 minutes as
-one part), the changes of this revision were: the ramp as two parts, the overlap bench at reltol 3e-4 (229
-to 336 CPU s against 328 to 380 at 1e-4 in one trial run, with every code, d1 and d2 equal at every corner
-and every residue within 0.1 mV), and the planted circuit fault on the clocks bench in place of the mdac
-bench. The ramp's CPU also fell from 4,026 to 4,840 s to 2,629 to 3,266 s a corner. This run had less of
-its CPU in contention, and CPU seconds on this machine move by two times with load, so the fall is not
-credited to any one change.
-
-The ramp at tt as two parts on the schematic (commit 911a519's netlists) gave the figures of the CI run of
-commit 737cb81 as one part: 0 LSB, 1.6805 mW, 10 corrections, residue gain error -0.137 % and worst point
-0.013 LSB, reference 80.85 uA and 6.165 kohm, in 1,903 CPU s for both parts and 17.2 minutes with 8 to 10
-other simulations on the machine.
+The CPU seconds of this run are about twice those of the CI run of commit 6cd207f (312 CPU minutes, 54.8
+minutes of wall time, ramp 2,629 to 3,266 CPU s a corner, tracking 18.2 minutes), but the simulated work is
+nearly the same. The tt ramp took 264,132 Newton iterations over 64,956 time points, 0.6 % more than the
+262,591 over 64,523 of a whole tt ramp of commit ce970d7, whose netlists and ramp bench are those of
+commit 6cd207f, run here on the day before (5,447 CPU s beside other simulations). The tracking bench,
+whose deck and circuit have not changed since commit 6cd207f, ran 28.2 minutes mostly alone against 18.2
+minutes among twelve simulations then. CPU seconds on this machine therefore moved by about two times
+between those days, and the iteration counts are the figure that compares revisions here. The mdac bench
+simulates 3.1 us in place of 2.6 us since it holds the swing of +0.24 V after -0.44 V; alone, its two
+runs at ff_cold (the corner and the crossing row's 1.62 V and 85 C) took 1,077 CPU s together on commit
+e95df76.
 
 The CPU time of the deck benches that hold a drawn leaf, and of the drawn leaves' own benches, was taken
 after the CI run by single runs of `signoff sim ... -j 1` on commit 6cd207f under /usr/bin/time (user and
@@ -634,7 +636,9 @@ and 85 C at that corner. The figures are listed below.
 The ota_gain, cap_ratio and clocks figures at the corners not timed with the others, and the noise
 figure, come from the same kind of runs on commit 5c8b941, four at a time with nothing else running. A run of
 the overlap bench at tt on that commit gave the CI run's figures (59.1 mV of headroom, 99.1 mV of
-common-mode excursion) in 387 CPU s.
+common-mode excursion) in 387 CPU s. Run alone on this machine on the day of the CI run of commit cecbc93,
+the same bench at tt took 578 CPU s on the netlists of commit ce970d7 (59.1 mV) and 522 CPU s with the
+residue-line short of commit c1f13a5 (61.6 mV).
 
 3. Crossings
 ============
@@ -804,6 +808,13 @@ Each reset of the fine samplers in phi1 met the row, but each added events to ev
 plates' return moves 62 plates and kicks the taps and the bias in the middle of phi1. The ramp's CPU is a
 listed miss (ramp_run_time), so both were left out. The short uses the existing phi2 and phi2d edges and
 adds four devices.
+
+In the CI run of commit cecbc93, with the short, the whole tt ramp took 264,132 Newton iterations against
+262,591 before it (section 2), the swing settled to 0.003 to 0.087 % at the four corners (worst ss_hot)
+and to 0.098 % at the sign-off's crossing row. Against the CI run of commit 6cd207f, the loop's phase
+margins (83.7 to 87.1 deg) and the worst tap errors (2.26 mV coarse, 2.30 mV fine, listed) were the same,
+the power at tt was 1.702 mW against 1.701 mW, and the overlap bench's output headroom 26.1 mV or more
+against 26.0 mV.
 
 4. Mismatch ramp
 ================

@@ -376,8 +376,8 @@ array simulated from their extracted layouts (capacitance only) in every bench.
      - LVS of the OTA (65 devices, shorted dummies dropped) and the loop and mdac rows on the extracted OTA in
        the CI run: ota_phase_margin 83.7 to 87.1 deg and the mdac rows met at every corner
    * - DR-26
-     - +0.24 V residue after -0.44 V at ff_hot_low settled to 0.252 %; the fine samplers returned the
-       previous residue.
+     - +0.24 V residue after -0.44 V at ff_hot_low settled to 0.252 %; fine samplers returned the previous
+       residue.
      - minor
      - The fine flash shorts the residue lines from phi2 to phi2d.
-     - crossing_swing_settling of sweeps/sweeps.toml: 0.217 %
+     - crossing_swing_settling of sweeps/sweeps.toml: 0.217 %, met (commit e95df76)

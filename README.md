@@ -28,7 +28,7 @@ The table gives the worst figure of each row over the four corners (tt; ss_cold 
 -40 C and 85 C; ff_cold at 1.98 V, -40 C) with its margin to the limit. The OTA and the capacitor array
 are simulated from their extracted layouts (capacitance only) in every bench, and the comparators, the
 ladder and the clock generator from their SPICE netlists with junction areas and estimated wire loads.
-Every figure was printed by the whole CI run of `make test` on a fresh clone of commit 6cd207f (run `ci`,
+Every figure was printed by the whole CI run of `make test` on a fresh clone of commit cecbc93 (run `ci`,
 with the corner of the worst figure), unless the run column names another. Only `SIGNOFF PASS` is signed
 off; that run ended in `SIGNOFF OPEN` for the converter and `SIGNOFF PASS` for both drawn leaves.
 
@@ -36,13 +36,13 @@ off; that run ended in `SIGNOFF OPEN` for the converter and `SIGNOFF PASS` for b
 |---|---|---|---|---|---|
 | ramp_typical: 64-point ramp, worst code error | at most 1 LSB | 0 LSB at the code centres | 1 LSB | met | ci, tt |
 | ramp: the same at every corner | at most 1 LSB | 1 LSB | 0 | met (0 LSB at the code centres at tt, ss_cold and ss_hot) | ci, ff_cold (end code 1 read 0) |
-| power while converting, bench reference excluded | at most 2 mW | 1.701 mW | 0.299 mW | met | ci, tt |
+| power while converting, bench reference excluded | at most 2 mW | 1.702 mW | 0.298 mW | met | ci, tt |
 | model_agreement | at most 1 LSB | not built | | pending | the real-number model does not exist yet |
 | mdac_gain: closed-loop residue gain, extracted MDAC | 7.92 to 8.08 | 7.963 | 0.043 | met | ci, ff_cold |
-| mdac_settling: error 90 ns into the amplify phase, extracted MDAC | at most 0.25 % | 0.071 % | 0.179 % | met | ci, ss_hot |
+| mdac_settling: error 90 ns into the amplify phase, extracted MDAC, +0.24 V residue after -0.44 V | at most 0.25 % | 0.087 % | 0.163 % | met | ci, ss_hot |
 | ota_phase_margin: differential loop, extracted OTA | at least 60 deg | 83.7 deg | 23.7 deg | met | ci, ff_cold |
 | cm_phase_margin: common-mode loop, lower of both phases | at least 45 deg | 49.2 deg | 4.2 deg | met | ci, ss_cold |
-| cmfb_startup: CM error at the 16th amplify phase | at most 20 mV | 2.52 mV | 17.5 mV | met | ci, ff_cold |
+| cmfb_startup: CM error at the 16th amplify phase | at most 20 mV | 2.49 mV | 17.5 mV | met | ci, ff_cold |
 | fine_offset_sigma: 30 mismatch samples | at most 5 mV | 3.22 mV | 1.78 mV | met | ci, tt |
 | noise: input-referred estimate, kT/C of the extracted capacitances | at most 300 uV rms | 164.3 uV rms | 135.7 uV | met | ci, tt at 85 C |
 | sndr, sfdr (stretch): model | 46 dB, 60 dB | not built | | pending | the real-number model does not exist yet |
@@ -63,10 +63,10 @@ kept outside CI are listed below in the same way.
 
 | row | limit | worst figure | margin | status | run |
 |---|---|---|---|---|---|
-| residue_accuracy: residue error in fine steps | at most 0.5 | 0.035 | 0.465 | met | ci, ff_cold |
+| residue_accuracy: residue error in fine steps | at most 0.5 | 0.061 | 0.439 | met | ci, ss_hot |
 | overlap_absorbed: coarse decision one segment off | at most 1 LSB | 0 LSB | 1 LSB | met | ci, every corner |
-| output_saturation: OTA output stage with residues of 0.47 to 0.49 V | at least 0 mV | 26.0 mV | 26.0 mV | met | ci, ss_cold |
-| crossing_mdac_settling, crossing_mdac_gain: ff, 1.62 V, 85 C | at most 0.25 %; 7.92 to 8.08 | 0.091 %; 7.945 | 0.159 %; 0.025 | met | ci, ff_cold at 1.62 V and 85 C |
+| output_saturation: OTA output stage with residues of 0.47 to 0.49 V | at least 0 mV | 26.1 mV | 26.1 mV | met | ci, ss_cold |
+| crossing_mdac_settling, crossing_mdac_gain: ff, 1.62 V, 85 C, +0.24 V residue after -0.44 V | at most 0.25 %; 7.92 to 8.08 | 0.098 %; 7.945 | 0.152 %; 0.025 | met | ci, ff_cold at 1.62 V and 85 C |
 | ota_phase_margin_design | at least 70 deg at the slow corners | 85.7 deg | 15.7 deg | met | ci, ss_hot |
 | ota_offset_sigma: OTA input, 30 samples, extracted | at most 2 mV | 1.12 mV | 0.88 mV | met | ci, tt |
 | comparator offset sigma at j = 1 and j = 31 | at most 5 mV | 3.45 mV (j = 1) | 1.55 mV | met | ci, tt |
@@ -80,14 +80,14 @@ kept outside CI are listed below in the same way.
 | circuit fault: phi1e's early NOR on the late clock | caught | caught by sampling_order, 0.033 to 0.080 ns | | met | ci, every corner |
 | core net coupling: summing node to its own output side | at most 0.15 fF | 1.745 fF | -1.595 fF | unmet, listed (the ratio holds) | ci, make couplings |
 | core wiring: summing nodes off the plates; outputs | at most 15 fF; 40 fF | 40.0 fF; 61.7 fF | -25.0 fF; -21.7 fF | unmet, listed | ci, make couplings |
-| crossing with slow passives, ff, 1.62 V, 85 C | at most 0.25 %; 7.92 to 8.08 | 0.198 %; 7.946 | 0.052 %; 0.026 | met | mdac bench of sweeps/sweeps.toml at ff_hot_low, extracted, commit d6441ea |
+| crossing_swing_settling, with the gain: ff, 1.62 V, 85 C, slow passives, +0.24 V residue after -0.44 V | at most 0.25 %; 7.92 to 8.08 | 0.217 %; 7.947 | 0.033 %; 0.027 | met | mdac bench of sweeps/sweeps.toml at ff_hot_low and reltol 1e-4, extracted, commit e95df76 |
 | near-Nyquist sine, 16 samples | at most 1 LSB | 1 LSB | 0 | met at every corner | make sine on commit 0cee7f5 (schematic), default reltol |
 | mismatch ramp, three fixed seeds at tt, extracted core | at most 1 LSB | 1 LSB | 0 | met in every seed | make mismatch-ramp on commit 6cd207f |
-| simulation cost of the whole sign-off | at most 240 CPU minutes, ramp 30 a corner | 312 CPU minutes, ramp 54 at ff_cold | -72 | unmet after three attempts, listed | ci, design notes section 2 |
+| simulation cost of the whole sign-off | at most 240 CPU minutes, ramp 30 a corner | 623 CPU minutes, ramp 103 at ff_cold | -383 | unmet after three attempts, listed | ci, design notes section 2 |
 
 The ramp also prints the residue path's analog error referred to the input and the transfer's gain error
 against the nominal 0.5 V reference. Over the four corners of the CI run the residue's gain error is within
--0.33 to +0.20 % and its worst point 0.036 LSB, and the transfer's gain error is +0.27 to +0.38 %, which is
+-0.33 to +0.20 % and its worst point 0.035 LSB, and the transfer's gain error is +0.27 to +0.38 %, which is
 the reference's loss in the bench's 10 ohm source (0.28 to 0.38 % at the pins). The overlap corrected 10,
 14, 0 and 8 of the 64 points at tt, ss_cold, ss_hot and ff_cold. The ramp runs at reltol 3e-4, which gave
 the codes of 1e-4 on the most marginal points at every corner (design notes, section 1.2). The drawn core
