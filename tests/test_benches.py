@@ -77,7 +77,6 @@ def test_overlap_deck_without_a_block_fails(environment):
         overlap_deck(environment, body_resistance=False)
 
 
-
 # ----------------------------------------------------------------------------
 # Port counts of the subcircuit instances in every deck
 # ----------------------------------------------------------------------------
@@ -95,13 +94,15 @@ def test_overlap_deck_gives_every_subcircuit_its_ports(environment):
     assert port_mismatches(body(overlap_deck(environment)), LIBRARIES) == []
 
 
-def test_noise_deck_gives_every_subcircuit_its_ports(environment):
-    assert port_mismatches(body(noise_bench.deck(environment)), LIBRARIES) == []
+@pytest.mark.parametrize("make", [noise_bench.deck, noise_bench.weigh_deck], ids=["noise", "weigh"])
+def test_noise_decks_give_every_subcircuit_its_ports(environment, make):
+    assert port_mismatches(body(make(environment)), LIBRARIES) == []
 
 
 def test_instance_short_of_a_port_is_found():
     text = ".subckt pair a b c\nr1 a b 1\nr2 b c 1\n.ends\nx1 n1 n2 pair\nx2 n1 n2 n3 pair\n"
     assert port_mismatches(text) == [("x1", "pair", 2, 3)]
+
 
 # ----------------------------------------------------------------------------
 # Ramp bench arguments

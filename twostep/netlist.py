@@ -120,7 +120,6 @@ def body_resistance_off(netlists, top, prefix):
     return [f"alter @m.{path}[rbodymod]=0" for path in paths]
 
 
-
 def _names(words):
     """Node and subcircuit names of an instance or .subckt line: the words before any parameter."""
     names = []
@@ -155,6 +154,7 @@ def port_mismatches(text, libraries=()):
             if names and names[-1] in ports and len(names) - 1 != ports[names[-1]]:
                 wrong.append((words[0], names[-1], len(names) - 1, ports[names[-1]]))
     return wrong
+
 
 # ----------------------------------------------------------------------------
 # Devices by their nets
