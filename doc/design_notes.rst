@@ -568,9 +568,11 @@ commit 6cd207f, run here on the day before (5,447 CPU s beside other simulations
 whose deck and circuit have not changed since commit 6cd207f, ran 28.2 minutes mostly alone against 18.2
 minutes among twelve simulations then. CPU seconds on this machine therefore moved by about two times
 between those days, and the iteration counts are the figure that compares revisions here. The mdac bench
-simulates 3.1 us in place of 2.6 us since it holds the swing of +0.24 V after -0.44 V; alone, its two
-runs at ff_cold (the corner and the crossing row's 1.62 V and 85 C) took 1,077 CPU s together on commit
-e95df76.
+simulates 3.1 us in place of 2.6 us since it holds the swing of +0.24 V after -0.44 V. Timed under
+/usr/bin/time by `signoff sim` on this machine on the day of the CI run, with the netlists and deck of commit
+cecbc93, its two runs a corner (the corner and the crossing rows' 1.62 V and 85 C) took 938, 878, 915 and
+1,077 CPU s (user and system) at tt, ss_cold, ss_hot and ff_cold, the first three corners side by side
+(six simulations on the eight cores) and ff_cold alone. The runs printed the CI run's figures.
 
 The CPU time of the deck benches that hold a drawn leaf, and of the drawn leaves' own benches, was taken
 after the CI run by single runs of `signoff sim ... -j 1` on commit 6cd207f under /usr/bin/time (user and
