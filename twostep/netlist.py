@@ -27,6 +27,11 @@ def logical_lines(text):
     return lines
 
 
+def names_of(words):
+    """Node and subcircuit names of an instance or .subckt line: its words that are no parameter."""
+    return [word for word in words if "=" not in word and word != "params:"]
+
+
 def read_subcircuits(paths, skip=()):
     """{subcircuit: [(instance, subcircuit it instantiates)]} of the files and what they include.
 
@@ -54,7 +59,7 @@ def read_subcircuits(paths, skip=()):
             elif words[0] == ".ends":
                 current = None
             elif words[0].startswith("x") and current is not None:
-                names = [word for word in words[1:] if "=" not in word and word != "params:"]
+                names = names_of(words[1:])
                 if not names:
                     raise MeasurementError(f"{path}: instance {words[0]} names no subcircuit")
                 found[current].append((words[0], names[-1]))
@@ -95,7 +100,7 @@ def deck_instances(deck):
         elif words[0] == ".ends":
             depth -= 1
         elif words[0].startswith("x") and depth == 0 and not control:
-            names = [word for word in words[1:] if "=" not in word and word != "params:"]
+            names = names_of(words[1:])
             if not names:
                 raise MeasurementError(f"{deck}: instance {words[0]} names no subcircuit")
             found.append((words[0], names[-1]))
@@ -120,16 +125,6 @@ def body_resistance_off(netlists, top, prefix):
     return [f"alter @m.{path}[rbodymod]=0" for path in paths]
 
 
-def _names(words):
-    """Node and subcircuit names of an instance or .subckt line: the words before any parameter."""
-    names = []
-    for word in words:
-        if "=" in word or word == "params:":
-            break
-        names.append(word)
-    return names
-
-
 def port_mismatches(text, libraries=()):
     """(instance, subcircuit, nodes given, ports) of every instance of a subcircuit that text or the
     libraries define, in text or in those subcircuits, whose node count differs from the ports."""
@@ -143,14 +138,14 @@ def port_mismatches(text, libraries=()):
     for line in lines:
         words = line.split()
         if words[0] == ".subckt":
-            ports[words[1]] = len(_names(words[2:]))
+            ports[words[1]] = len(names_of(words[2:]))
     wrong, control = [], False
     for line in lines:
         words = line.split()
         if words[0] in (".control", ".endc"):
             control = words[0] == ".control"
         elif words[0].startswith("x") and not control:
-            names = _names(words[1:])
+            names = names_of(words[1:])
             if names and names[-1] in ports and len(names) - 1 != ports[names[-1]]:
                 wrong.append((words[0], names[-1], len(names) - 1, ports[names[-1]]))
     return wrong
@@ -189,7 +184,7 @@ def read_devices(paths, cell):
     devices = []
     for line in cell_lines(paths, cell):
         words = line.split()
-        names = [word for word in words[1:] if "=" not in word and word != "params:"]
+        names = names_of(words[1:])
         if words[0].startswith("x") and names and names[-1].startswith(KIT_PREFIX):
             parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
             devices.append((words[0], names[:-1], names[-1], parameters))
